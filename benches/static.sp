@@ -1,0 +1,35 @@
+piadac static transfer, 64 codes with CLK held low
+.param fs=1e9 clkon=0
+.func code_at(n) {v(codeset)}
+.include harness.inc
+vcodeset codeset 0 0
+
+.control
+set num_threads=1
+dc vcodeset 0 63 1
+let code = v(codeset)
+let vdiff = v(outn) - v(outp)
+let iarray = "n.xdut.xloadp.nr1#flow(b_re1)" + "n.xdut.xloadn.nr1#flow(b_re1)"
+let gate1 = v(xdut.sw1)
+let gate2 = v(xdut.swb1)
+let gate3 = v(xdut.sw2)
+let gate4 = v(xdut.swb2)
+let gate5 = v(xdut.sw3)
+let gate6 = v(xdut.swb3)
+let gate7 = v(xdut.sw4)
+let gate8 = v(xdut.swb4)
+let gate9 = v(xdut.sw5)
+let gate10 = v(xdut.swb5)
+let gate11 = v(xdut.sw6)
+let gate12 = v(xdut.swb6)
+let gate13 = v(xdut.sw7)
+let gate14 = v(xdut.swb7)
+let gate15 = v(xdut.sw8)
+let gate16 = v(xdut.swb8)
+let gate17 = v(xdut.sw9)
+let gate18 = v(xdut.swb9)
+let gate19 = v(xdut.sw10)
+let gate20 = v(xdut.swb10)
+write static.raw code vdiff iarray vddd gate1 gate2 gate3 gate4 gate5 gate6 gate7 gate8 gate9 gate10 gate11 gate12 gate13 gate14 gate15 gate16 gate17 gate18 gate19 gate20
+.endc
+.end

@@ -1,0 +1,117 @@
+.subckt piadac_unit SW SWB OUTP OUTN VBN VBC VSS
+* source: WL = 16 um2 gives sigma(I)/I near 0.9 percent with gm/Id of 8.7
+xsrc src VBN VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* cascode: short and wide, so it stays saturated with 0.1 V across it at ss_hot
+xcas com VBC src VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* switches: 4u keeps VDDD - VGS above what the cascode needs at 1.08 V
+xswp OUTP SW com VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xswn OUTN SWB com VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* drain-to-switch wiring inside the unit
+cwcom com VSS 1f
+.ends piadac_unit
+
+.subckt piadac_array SW1 SWB1 SW2 SWB2 SW3 SWB3 SW4 SWB4 SW5 SWB5 SW6 SWB6 SW7 SWB7 SW8 SWB8 SW9 SWB9 SW10 SWB10 OUTP OUTN VBN VBC VSS
+* cell 1, T1, 8 units
+xu1_1 SW1 SWB1 OUTP OUTN VBN VBC VSS piadac_unit
+xu1_2 SW1 SWB1 OUTP OUTN VBN VBC VSS piadac_unit
+xu1_3 SW1 SWB1 OUTP OUTN VBN VBC VSS piadac_unit
+xu1_4 SW1 SWB1 OUTP OUTN VBN VBC VSS piadac_unit
+xu1_5 SW1 SWB1 OUTP OUTN VBN VBC VSS piadac_unit
+xu1_6 SW1 SWB1 OUTP OUTN VBN VBC VSS piadac_unit
+xu1_7 SW1 SWB1 OUTP OUTN VBN VBC VSS piadac_unit
+xu1_8 SW1 SWB1 OUTP OUTN VBN VBC VSS piadac_unit
+* cell 2, T2, 8 units
+xu2_1 SW2 SWB2 OUTP OUTN VBN VBC VSS piadac_unit
+xu2_2 SW2 SWB2 OUTP OUTN VBN VBC VSS piadac_unit
+xu2_3 SW2 SWB2 OUTP OUTN VBN VBC VSS piadac_unit
+xu2_4 SW2 SWB2 OUTP OUTN VBN VBC VSS piadac_unit
+xu2_5 SW2 SWB2 OUTP OUTN VBN VBC VSS piadac_unit
+xu2_6 SW2 SWB2 OUTP OUTN VBN VBC VSS piadac_unit
+xu2_7 SW2 SWB2 OUTP OUTN VBN VBC VSS piadac_unit
+xu2_8 SW2 SWB2 OUTP OUTN VBN VBC VSS piadac_unit
+* cell 3, T3, 8 units
+xu3_1 SW3 SWB3 OUTP OUTN VBN VBC VSS piadac_unit
+xu3_2 SW3 SWB3 OUTP OUTN VBN VBC VSS piadac_unit
+xu3_3 SW3 SWB3 OUTP OUTN VBN VBC VSS piadac_unit
+xu3_4 SW3 SWB3 OUTP OUTN VBN VBC VSS piadac_unit
+xu3_5 SW3 SWB3 OUTP OUTN VBN VBC VSS piadac_unit
+xu3_6 SW3 SWB3 OUTP OUTN VBN VBC VSS piadac_unit
+xu3_7 SW3 SWB3 OUTP OUTN VBN VBC VSS piadac_unit
+xu3_8 SW3 SWB3 OUTP OUTN VBN VBC VSS piadac_unit
+* cell 4, T4, 8 units
+xu4_1 SW4 SWB4 OUTP OUTN VBN VBC VSS piadac_unit
+xu4_2 SW4 SWB4 OUTP OUTN VBN VBC VSS piadac_unit
+xu4_3 SW4 SWB4 OUTP OUTN VBN VBC VSS piadac_unit
+xu4_4 SW4 SWB4 OUTP OUTN VBN VBC VSS piadac_unit
+xu4_5 SW4 SWB4 OUTP OUTN VBN VBC VSS piadac_unit
+xu4_6 SW4 SWB4 OUTP OUTN VBN VBC VSS piadac_unit
+xu4_7 SW4 SWB4 OUTP OUTN VBN VBC VSS piadac_unit
+xu4_8 SW4 SWB4 OUTP OUTN VBN VBC VSS piadac_unit
+* cell 5, T5, 8 units
+xu5_1 SW5 SWB5 OUTP OUTN VBN VBC VSS piadac_unit
+xu5_2 SW5 SWB5 OUTP OUTN VBN VBC VSS piadac_unit
+xu5_3 SW5 SWB5 OUTP OUTN VBN VBC VSS piadac_unit
+xu5_4 SW5 SWB5 OUTP OUTN VBN VBC VSS piadac_unit
+xu5_5 SW5 SWB5 OUTP OUTN VBN VBC VSS piadac_unit
+xu5_6 SW5 SWB5 OUTP OUTN VBN VBC VSS piadac_unit
+xu5_7 SW5 SWB5 OUTP OUTN VBN VBC VSS piadac_unit
+xu5_8 SW5 SWB5 OUTP OUTN VBN VBC VSS piadac_unit
+* cell 6, T6, 8 units
+xu6_1 SW6 SWB6 OUTP OUTN VBN VBC VSS piadac_unit
+xu6_2 SW6 SWB6 OUTP OUTN VBN VBC VSS piadac_unit
+xu6_3 SW6 SWB6 OUTP OUTN VBN VBC VSS piadac_unit
+xu6_4 SW6 SWB6 OUTP OUTN VBN VBC VSS piadac_unit
+xu6_5 SW6 SWB6 OUTP OUTN VBN VBC VSS piadac_unit
+xu6_6 SW6 SWB6 OUTP OUTN VBN VBC VSS piadac_unit
+xu6_7 SW6 SWB6 OUTP OUTN VBN VBC VSS piadac_unit
+xu6_8 SW6 SWB6 OUTP OUTN VBN VBC VSS piadac_unit
+* cell 7, T7, 8 units
+xu7_1 SW7 SWB7 OUTP OUTN VBN VBC VSS piadac_unit
+xu7_2 SW7 SWB7 OUTP OUTN VBN VBC VSS piadac_unit
+xu7_3 SW7 SWB7 OUTP OUTN VBN VBC VSS piadac_unit
+xu7_4 SW7 SWB7 OUTP OUTN VBN VBC VSS piadac_unit
+xu7_5 SW7 SWB7 OUTP OUTN VBN VBC VSS piadac_unit
+xu7_6 SW7 SWB7 OUTP OUTN VBN VBC VSS piadac_unit
+xu7_7 SW7 SWB7 OUTP OUTN VBN VBC VSS piadac_unit
+xu7_8 SW7 SWB7 OUTP OUTN VBN VBC VSS piadac_unit
+* cell 8, B2, 4 units
+xu8_1 SW8 SWB8 OUTP OUTN VBN VBC VSS piadac_unit
+xu8_2 SW8 SWB8 OUTP OUTN VBN VBC VSS piadac_unit
+xu8_3 SW8 SWB8 OUTP OUTN VBN VBC VSS piadac_unit
+xu8_4 SW8 SWB8 OUTP OUTN VBN VBC VSS piadac_unit
+* cell 9, B1, 2 units
+xu9_1 SW9 SWB9 OUTP OUTN VBN VBC VSS piadac_unit
+xu9_2 SW9 SWB9 OUTP OUTN VBN VBC VSS piadac_unit
+* cell 10, B0, 1 unit
+xu10_1 SW10 SWB10 OUTP OUTN VBN VBC VSS piadac_unit
+* spare unit of the 8 by 8 grid, every terminal on VSS
+xspare VSS VSS VSS VSS VSS VSS VSS piadac_unit
+
+* estimated wire loads until the array is drawn
+* output trees: 64 units at 0.7 fF of wire each
+cwoutp OUTP VSS 45f
+cwoutn OUTN VSS 45f
+cwvbn VBN VSS 60f
+cwvbc VBC VSS 60f
+* switch lines: 2 fF of trunk plus 1 fF a unit
+cwsw1 SW1 VSS 10f
+cwswb1 SWB1 VSS 10f
+cwsw2 SW2 VSS 10f
+cwswb2 SWB2 VSS 10f
+cwsw3 SW3 VSS 10f
+cwswb3 SWB3 VSS 10f
+cwsw4 SW4 VSS 10f
+cwswb4 SWB4 VSS 10f
+cwsw5 SW5 VSS 10f
+cwswb5 SWB5 VSS 10f
+cwsw6 SW6 VSS 10f
+cwswb6 SWB6 VSS 10f
+cwsw7 SW7 VSS 10f
+cwswb7 SWB7 VSS 10f
+cwsw8 SW8 VSS 6f
+cwswb8 SWB8 VSS 6f
+cwsw9 SW9 VSS 4f
+cwswb9 SWB9 VSS 4f
+cwsw10 SW10 VSS 3f
+cwswb10 SWB10 VSS 3f
+.ends piadac_array

@@ -1,0 +1,31 @@
+.subckt piadac_bias IREF VBN VBC VDDA VSS
+
+* reference branch
+* two unit sources at IREF/2 each, gates on the cascode drain (wide-swing mirror)
+xref1 nref VBN VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xref2 nref VBN VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* cascodes copy the array's, so the sources sit at the array's drain voltage
+xrefc1 IREF VBC nref VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrefc2 IREF VBC nref VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* gate tie from the pin, carries no dc current
+xtie IREF VBN VSS rsil w=2u l=2u
+
+* cascode bias branch
+* one unit copy sinks IREF/2 from a pmos mirror
+xbsrc nbsrc VBN VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xbcas nmirror VBC nbsrc VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* wide pmos keeps VSD above saturation at ss_cold
+xmirror1 nmirror nmirror VDDA VDDA sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmirror2 VBC nmirror VDDA VDDA sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* diode sets VBC near VGS(cascode) + 0.2 V, about 0.15 V over the reference cascode's saturation
+xdiode VBC VBC VSS VSS sg13_lv_nmos w=1.5u l=2u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* decoupling, 2 pF each
+xdecn VBN VSS cap_cmim w=36.5u l=36.5u
+xdecc VBC VSS cap_cmim w=36.5u l=36.5u
+
+* estimated wire loads
+cwnref nref VSS 3f
+cwnbsrc nbsrc VSS 2f
+cwnmirror nmirror VSS 4f
+.ends piadac_bias

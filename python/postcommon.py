@@ -1,0 +1,123 @@
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+from rawfile import read_raw, vector
+
+
+class UsageError(ValueError):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    def __init__(self, description):
+        super().__init__(description=description)
+        self.add_argument("--dir", help="folder of the raw files (default: $SIGNOFF_DIR)")
+
+    def error(self, message):
+        raise UsageError(message)
+
+
+def positive(text):
+    value = float(text)
+    if not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a positive number")
+    return value
+
+
+def count(text):
+    value = int(text)
+    if value < 0:
+        raise argparse.ArgumentTypeError(f"'{text}' is negative")
+    return value
+
+
+def finite(text):
+    value = float(text)
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a finite number")
+    return value
+
+
+def folder(arguments):
+    path = arguments.dir or os.environ.get("SIGNOFF_DIR")
+    if not path:
+        raise UsageError("no folder given, set SIGNOFF_DIR or pass --dir")
+    if not os.path.isdir(path):
+        raise UsageError(f"folder {path} does not exist")
+    return path
+
+
+def single_plot(path):
+    plots = read_raw(path)
+    if len(plots) != 1:
+        raise ValueError(f"{path}: holds {len(plots)} plots, expected exactly one")
+    return plots[0]
+
+
+def transient(plot, names):
+    vectors = [np.real(vector(plot, name)) for name in names]
+    if np.any(np.diff(vectors[0]) <= 0):
+        raise ValueError(f"{plot.path}: time is not increasing")
+    return vectors
+
+
+def static_staircase(path, names, hold, launch):
+    """Per-code values of a staircase run: code k is launched at launch + k * hold and
+    read at the end of its hold, just before the next code is launched."""
+    plot = single_plot(path)
+    time, vdiff = transient(plot, ["time", "vdiff"])
+    ends = launch + hold * np.arange(1, 65)
+    slack = 1e-6 * hold
+    if time[0] > launch or time[-1] < ends[-1] - slack:
+        raise ValueError(
+            f"{path}: the record from {time[0]:.6g} s to {time[-1]:.6g} s does not cover "
+            f"the 64 holds up to {ends[-1]:.6g} s")
+    values = [np.interp(ends, time, np.real(vector(plot, name))) for name in names]
+
+    # a level still moving over the last quarter of its hold is no static level
+    levels = np.interp(ends, time, vdiff)
+    earlier = np.interp(ends - hold / 4, time, vdiff)
+    step = abs(levels[-1] - levels[0]) / 63
+    drift = np.abs(levels - earlier)
+    if step == 0 or np.any(drift > 0.02 * step):
+        code = int(np.argmax(drift))
+        raise ValueError(
+            f"{path}: code {code} still moves by {drift[code] / step if step else np.inf:.3g} LSB "
+            f"over the last quarter of its hold, so the hold of {hold:.6g} s is too short")
+    return values
+
+
+def first_edge_after(edges, time, limit, what):
+    later = edges[(edges > time) & (edges <= time + limit)]
+    if not later.size:
+        raise ValueError(f"no rising edge of the latch clock within {limit:.6g} s after {what} at {time:.6g} s")
+    return float(later[0])
+
+
+def report(figures):
+    lines = []
+    for name, value in figures:
+        if isinstance(value, (int, np.integer)):
+            lines.append(f"{name} = {int(value)}")
+        elif math.isfinite(value):
+            lines.append(f"{name} = {value:.6g}")
+        else:
+            raise ValueError(f"figure {name} is not finite ({value})")
+    print("\n".join(lines))
+
+
+def run(main):
+    script = os.path.basename(sys.argv[0])
+    try:
+        figures = main(sys.argv[1:])
+        report(figures)
+    except Exception as error:
+        message = " ".join(str(error).split()) or type(error).__name__
+        if not isinstance(error, (ValueError, OSError)):
+            message = f"{type(error).__name__}: {message}"
+        print(f"{script}: error: {message}", file=sys.stderr)
+        sys.exit(1)

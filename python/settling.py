@@ -1,0 +1,56 @@
+import numpy as np
+
+
+def rising_edges(t, v, threshold):
+    t = np.asarray(t, dtype=float)
+    above = np.asarray(v, dtype=float) - np.asarray(threshold, dtype=float)
+    if t.ndim != 1 or above.shape != t.shape:
+        raise ValueError("time, waveform and threshold records do not match")
+    if not np.all(np.isfinite(above)) or not np.all(np.diff(t) > 0):
+        raise ValueError("waveform is not finite or time is not increasing")
+
+    index = np.flatnonzero((above[:-1] < 0) & (above[1:] >= 0))
+    fraction = -above[index] / (above[index + 1] - above[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def settle_errors(t, vdiff, opens, period, codes, static_levels):
+    t = np.asarray(t, dtype=float)
+    vdiff = np.asarray(vdiff, dtype=float)
+    opens = np.asarray(opens, dtype=float)
+    codes = np.asarray(codes)
+    levels = np.asarray(static_levels, dtype=float)
+    if t.ndim != 1 or t.shape != vdiff.shape or t.size < 2:
+        raise ValueError("time and output records must be flat and of the same length")
+    if not np.all(np.diff(t) > 0):
+        raise ValueError("time is not increasing")
+    if not (np.all(np.isfinite(vdiff)) and np.all(np.isfinite(levels)) and np.all(np.isfinite(opens))):
+        raise ValueError("record, openings or static levels hold non-finite values")
+    if opens.shape != codes.shape or opens.ndim != 1:
+        raise ValueError(f"{opens.size} openings for {codes.size} codes")
+    if not period > 0:
+        raise ValueError(f"bad period {period}")
+    if levels.ndim != 1 or levels.size < 2:
+        raise ValueError("need at least two static levels")
+    if np.any(codes != np.round(codes)) or np.any(codes < 0) or np.any(codes >= levels.size):
+        raise ValueError(f"codes must be integers from 0 to {levels.size - 1}")
+
+    lsb = (levels[-1] - levels[0]) / (levels.size - 1)
+    if not lsb > 0:
+        raise ValueError(f"static levels do not rise from the first code to the last (LSB {lsb:.6g} V)")
+
+    # mid-sample to next opening, every period/64 and at each simulator point
+    steps = 32
+    errors = np.empty(opens.size)
+    for k, (opening, code) in enumerate(zip(opens, codes.astype(int))):
+        first = opening + period / 2
+        last = opening + period
+        if first < t[0] or last > t[-1]:
+            raise ValueError(
+                f"window of code index {k} ({first:.6g} s to {last:.6g} s) "
+                f"is not covered by the record ({t[0]:.6g} s to {t[-1]:.6g} s)")
+        grid = np.linspace(first, last, steps + 1)
+        inside = t[(t > first) & (t < last)]
+        times = np.concatenate((grid, inside))
+        errors[k] = np.max(np.abs(np.interp(times, t, vdiff) - levels[code])) / lsb
+    return errors

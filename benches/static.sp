@@ -1,13 +1,18 @@
-piadac static transfer, 64 codes with CLK held low
-.param fs=1e9 clkon=0
-.func code_at(n) {v(codeset)}
+piadac static transfer, 64 codes held 1.25 ns each with CLK low
+* a staircase in time, since the dc sweep of the whole circuit stalls in gmin stepping
+* clk held low keeps every latch transparent, so each code reaches the switches at once
+.param fs=0.8e9 clkon=0
+.func code_at(n) {max(0, min(63, n))}
 .include harness.inc
-vcodeset codeset 0 0
+
+* the load currents are inner vectors of the rsil model, which a named .save does not reach,
+* so everything is kept and only the needed vectors are written
+.save all
+.option method=gear reltol=1e-3
 
 .control
 set num_threads=1
-dc vcodeset 0 63 1
-let code = v(codeset)
+tran 20p 80.3n 0 20p
 let vdiff = v(outn) - v(outp)
 let iarray = "n.xdut.xloadp.nr1#flow(b_re1)" + "n.xdut.xloadn.nr1#flow(b_re1)"
 let gate1 = v(xdut.sw1)
@@ -30,6 +35,6 @@ let gate17 = v(xdut.sw9)
 let gate18 = v(xdut.swb9)
 let gate19 = v(xdut.sw10)
 let gate20 = v(xdut.swb10)
-write static.raw code vdiff iarray vddd gate1 gate2 gate3 gate4 gate5 gate6 gate7 gate8 gate9 gate10 gate11 gate12 gate13 gate14 gate15 gate16 gate17 gate18 gate19 gate20
+write static.raw vdiff iarray vddd gate1 gate2 gate3 gate4 gate5 gate6 gate7 gate8 gate9 gate10 gate11 gate12 gate13 gate14 gate15 gate16 gate17 gate18 gate19 gate20
 .endc
 .end

@@ -5,6 +5,7 @@ import numpy as np
 
 from linearity import inl_dnl, worst
 from postcommon import Parser, finite, folder, positive, run, static_staircase
+from switching import cell_states
 
 GATES = [f"gate{k}" for k in range(1, 21)]
 
@@ -27,6 +28,15 @@ def main(argv):
             raise ValueError(
                 f"{path}: {name} is at {gate[code]:.4g} V at code {code}, "
                 f"not within 10 percent of a rail (VDDD {vddd[code]:.4g} V)")
+
+    # the decoder map, since a wrong cell passes the rail check
+    for code in range(64):
+        for cell, state in enumerate(cell_states(code)):
+            sw, swb = gates[2 * cell][code], gates[2 * cell + 1][code]
+            if (sw > swb) != bool(state):
+                raise ValueError(
+                    f"{path}: cell {cell + 1} is {'off' if state else 'on'} at code {code} "
+                    f"(SW {sw:.4g} V, SWB {swb:.4g} V), the decoder map has it {'on' if state else 'off'}")
 
     # sign check, since an inverted decoder passes INL and DNL
     if not vdiff[63] > vdiff[0]:

@@ -61,7 +61,9 @@ def read_raw(path):
 def vector(plot, name):
     if name in plot.vectors:
         return plot.vectors[name]
-    folded = [key for key in plot.vectors if key.lower() == name.lower()]
+    # ngspice writes a vector of voltage type as v(name) when everything was saved
+    wanted = {name.lower(), f"v({name.lower()})"}
+    folded = [key for key in plot.vectors if key.lower() in wanted]
     if len(folded) == 1:
         return plot.vectors[folded[0]]
     names = ", ".join(plot.vectors)

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from conftest import raw_text
+from switching import cell_states
 
 LSB = 12.7e-3
 PERIOD = 1e-9
@@ -16,8 +17,10 @@ def static_vectors(step_after=40, step_lsb=0.3):
     vdiff = -0.4 + LSB * codes
     vdiff[step_after + 1:] += step_lsb * LSB
     vectors = {"code": codes, "vdiff": vdiff, "iarray": np.full(64, 2.01e-3), "vddd": np.full(64, VDDD)}
-    for gate in range(1, 21):
-        vectors[f"gate{gate}"] = np.where((codes.astype(int) >> (gate % 6)) & 1, VDDD - 0.02, 0.01)
+    states = np.array([cell_states(code) for code in range(64)], dtype=bool)
+    for cell in range(10):
+        vectors[f"gate{2 * cell + 1}"] = np.where(states[:, cell], VDDD - 0.02, 0.01)
+        vectors[f"gate{2 * cell + 2}"] = np.where(states[:, cell], 0.01, VDDD - 0.02)
     return vectors
 
 
@@ -76,6 +79,18 @@ def test_static_gate_at_mid_rail(tmp_path, run_post):
     write_static(tmp_path, vectors)
     result, _ = run_post("post_static.py", tmp_path)
     assert_fails(result, "gate7", "code 33")
+
+
+def test_static_cell_against_map(tmp_path, run_post):
+    # T3 and T7 swapped for T1 and T5, as a decoder built with nand where nor belongs
+    vectors = static_vectors()
+    for a, b in ((1, 3), (5, 7)):
+        for side in (1, 2):
+            first, second = f"gate{2 * a - 2 + side}", f"gate{2 * b - 2 + side}"
+            vectors[first], vectors[second] = vectors[second].copy(), vectors[first].copy()
+    write_static(tmp_path, vectors)
+    result, _ = run_post("post_static.py", tmp_path)
+    assert_fails(result, "cell 1", "code 16", "decoder map")
 
 
 def test_static_falling_output(tmp_path, run_post):

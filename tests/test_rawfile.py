@@ -40,8 +40,7 @@ def test_complex_and_several_plots(tmp_path, write_raw, binary):
 
 
 def test_ngspice_files(tmp_path):
-    if not shutil.which("ngspice"):
-        pytest.skip("ngspice is not installed")
+    assert shutil.which("ngspice"), "ngspice is not on PATH, so the reader cannot be checked against it"
     deck = tmp_path / "rc.sp"
     deck.write_text(
         "rc step\n"
@@ -181,3 +180,21 @@ def test_missing_vector_names_file_and_vector(tmp_path, write_raw):
     with pytest.raises(RawFileError) as caught:
         vector(plot, "v(outn)")
     assert str(path) in str(caught.value) and "v(outn)" in str(caught.value)
+
+
+def test_voltage_name_written_by_ngspice(tmp_path, write_raw):
+    name, vectors = transient()
+    plot = read_raw(write_raw(tmp_path / "x.raw", (name, vectors)))[0]
+    assert np.array_equal(vector(plot, "outp"), vectors["v(outp)"])
+    assert np.array_equal(vector(plot, "OUTP"), vectors["v(outp)"])
+    with pytest.raises(RawFileError):
+        vector(plot, "outn")
+
+
+def test_voltage_name_ambiguous(tmp_path, write_raw):
+    time = np.linspace(0.0, 1e-9, 3)
+    path = write_raw(tmp_path / "x.raw", ("Transient Analysis", {"time": time, "gate1": time, "v(gate1)": 2 * time}))
+    plot = read_raw(path)[0]
+    assert np.array_equal(vector(plot, "gate1"), time)
+    with pytest.raises(RawFileError):
+        vector(plot, "GATE1")

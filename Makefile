@@ -1,0 +1,57 @@
+CONFIG := signoff/piadac.toml
+CORNERS := tt ss_cold ss_hot ff_hot
+CORNER ?= tt
+FS ?= 1G
+BIN ?= 61
+PYTHON ?= python3
+
+# a corner name, or a process that stands for each of its corners
+corners = $(or $(filter $(1),$(CORNERS)),$(filter $(1)_%,$(CORNERS)),$(error no corner or process named $(1); corners are $(CORNERS)))
+
+hertz_1G := 1e9
+hertz_2G := 2e9
+fs_hertz = $(or $(hertz_$(FS)),$(error FS must be 1G or 2G))
+
+.PHONY: all setup test budget static spectrum ramp glitch timing latch signoff clean
+
+all: test
+
+setup:
+	$(PYTHON) -m pip install -r requirements.txt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+budget:
+	$(PYTHON) python/budget.py
+
+static:
+	@set -e; for corner in $(call corners,$(CORNER)); do \
+	    echo "== static at $$corner"; \
+	    signoff sim $(CONFIG) static --corner $$corner --samples 0; \
+	done
+
+# any bin and rate: the deck and its configuration are copied to build/make with the tone swapped
+spectrum:
+	@mkdir -p build/make
+	sed -e '1s/.*/piadac spectrum, coherent tone at bin $(BIN) of 128, $(FS)S\/s/' \
+	    -e 's/^\.param fs=.*/.param fs=$(fs_hertz) tone=$(BIN) clkon=1/' \
+	    -e 's|^\.include tone\.inc|.include ../../benches/tone.inc|' benches/spectrum.sp > build/make/spectrum.sp
+	sed -e 's|deck = "benches/spectrum.sp"|deck = "build/make/spectrum.sp"|' \
+	    -e 's|post_spectrum.py --fs 1e9 --bin 61|post_spectrum.py --fs $(fs_hertz) --bin $(BIN)|' $(CONFIG) > build/make/piadac.toml
+	@set -e; for corner in $(call corners,$(CORNER)); do \
+	    echo "== spectrum at $$corner, $(FS)S/s, bin $(BIN)"; \
+	    signoff sim build/make/piadac.toml spectrum --corner $$corner; \
+	done
+
+ramp glitch timing latch:
+	@set -e; for corner in $(call corners,$(CORNER)); do \
+	    echo "== $@ at $$corner"; \
+	    signoff sim $(CONFIG) $@ --corner $$corner; \
+	done
+
+signoff:
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

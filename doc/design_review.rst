@@ -1,0 +1,179 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and were given only the
+requirements and the plan. They worked concrete cases through it and reported only faults that they
+could show. The first circuits were then reviewed again from whole-circuit runs, and a second reading
+of the plan added two cases of its own (S1 and S2). Each finding is kept below with its failing case,
+its severity, the fix, and the test or run that covers it. Status is *done* where the fix is in the
+design and its test or run exists, and *open* where part of it is still to come; every open item is
+also listed in ``signoff/pending``.
+
+Plan
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 20 7
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - The hold check compared the latch clock delay alone with the data path. With a seven-stage clock
+       path and a three-stage decoder the next code reaches the latch 22 ps before it closes at
+       ss_cold, and a racing MSB cell switches half a period early.
+     - serious
+     - Three inverting stages in all from the CLK pin to the latch clock (about 90 ps at tt), never
+       longer than the shortest data path, so the 150 ps launch of the benches is pure hold margin.
+     - Timing block bench (``benches/timing.sp``), hold and setup margins at the latch pins with the
+       launch at 0 ps and at 400 ps; the settle rows.
+     - done at tt; corners open
+   * - R2
+     - rsil's temperature coefficient cancels its process spread at both first corners, so the
+       headroom case (269 ohm at ss, 85 C, 1.08 V) was not in CI.
+     - serious
+     - The fourth corner ss_hot is the headroom corner.
+     - fullscale, settle and sfdr rows at ss_hot.
+     - done
+   * - R3
+     - Behind single input inverters the decoder gives 63 minus the code, which INL, DNL, SFDR and
+       settling cannot see.
+     - minor
+     - Two-inverter input buffers and an even number of inversions to every true output.
+     - The static bench fails unless the differential output rises from code 0 to code 63; the
+       decoder block bench checks all 64 codes against the map.
+     - done
+   * - R4
+     - 15 units turning off and 16 turning on 5 ps apart at the 31-to-32 step make 0.95 pV s of glitch.
+     - minor
+     - T2 and T6 within 2 ps of T4, B2, B1 and B0, and every cell within 5 ps.
+     - Latch block bench (``benches/latch.sp``) prints the cell skew and the midscale group skew; glitch
+       row (stretch) at every corner.
+     - done at tt; corners open
+   * - R5
+     - The glitch reference step had no start time, and a clean step read about 0.9 pV s.
+     - minor
+     - The reference is a single-pole step placed at the output's 50 percent crossing, and the figure
+       is the magnitude of the net area.
+     - ``tests/test_glitch.py``: a delayed ideal step reads zero and a planted doublet reads its area.
+     - done
+   * - R6
+     - The differential swing was called 0.8 V peak. It is 0.4 V peak, 0.8 V peak to peak.
+     - minor
+     - Corrected.
+     - ``tests/test_spectrum.py`` checks the fundamental amplitude of a tone of known size.
+     - done
+   * - R7
+     - The VDDA budget omitted the reference current and the cascode bias branch.
+     - minor
+     - VDDA 2.6 mW, total at most 4.6 mW.
+     - power row.
+     - done
+   * - R8
+     - The longest runs (model bench, 2 GS/s spectrum, ramp) left no margin in 30 minutes of CI.
+     - minor
+     - Every run of spectrum length takes at most 8 minutes of one core at its slowest corner.
+     - CPU time of every bench at tt and ss_hot, recorded in ``doc/run_times.rst``.
+     - done
+   * - R9
+     - The width (4 nm) and length (2 nm) terms of the PDK's mismatch model do not shrink with area,
+       and raise sigma(I)/I at narrow widths.
+     - minor
+     - Both terms in the budget, unit source width at least 2 um.
+     - ``make budget`` prints every term; inl and dnl rows.
+     - done
+   * - R10
+     - An ideal DAC measured once a sample reads 3.3 dB better than the continuous waveform.
+     - minor
+     - The model's output is resampled and measured exactly as the transistors'.
+     - model_agreement row and a model test that ideal parameters give 43.2 dBc.
+     - open (model not built)
+   * - S1
+     - The ramp bench sampled the output as the latches close, so a cell that races through a closed
+       latch and is back before the sample passes unseen.
+     - serious
+     - settle_error_lsb is the largest error from mid-sample until the latches next open.
+     - ``tests/test_settling.py``; the ramp bench at every corner; the ramp with data launched at the
+       rising edge of CLK.
+     - done for the measure; the launch at the rising edge is open
+   * - S2
+     - The data setup limit had no value, so the front end could meet its flow at 1 GHz and still
+       deliver data after the latches open.
+     - serious
+     - The setup limit is 400 ps after the rising edge of CLK at 1 GS/s (150 ps at 2 GS/s), confirmed
+       by the timing bench; the front end's flow constrains its outputs to that window.
+     - Timing block bench with the launch at 400 ps; the spectrum at ss_hot launched at the limit;
+       flow slack rows.
+     - open (front end and flow not built)
+
+First circuits
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 20 7
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R11
+     - SFDR at bin 61 is 38.1 dBc at tt and 33.7 dBc at ss_hot. A cell turning on reached the output
+       22 ps sooner than one turning off, because the ratioed latch core was flipped by the decoder's
+       unequal true and complement drivers.
+     - serious
+     - A clocked set-reset latch core: D and DB only drive gates, and the flip is powered by the
+       latch's own stacks when CK rises.
+     - sfdr row at every corner; the latch block bench prints the on-to-off crossing skew.
+     - open
+   * - R12
+     - Clock insertion was 138 ps at tt and the complement outputs passed three stages, so the
+       shortest data path was 40 ps.
+     - serious
+     - Four stages on every true and complement path; a three-stage clock path sized for about 90 ps.
+     - Timing block bench, launch at 0 ps and at 400 ps.
+     - done at tt; corners open
+   * - R13
+     - The DC sweep of the whole circuit fails gmin and source stepping at every code.
+     - serious
+     - A transient staircase with CLK held low, 1 ns a code.
+     - static bench CPU time in ``doc/run_times.rst``.
+     - done
+   * - R14
+     - Benches stepped at 2 ps at most, seven times slower than needed.
+     - serious
+     - Transients step at 20 ps at most at 1 GS/s and 10 ps at 2 GS/s.
+     - One halved-step run of each bench.
+     - open (halved-step runs)
+   * - R15
+     - CK to switch crossing took 283 ps at tt and 450 ps at ss_hot, so at ss_hot a one-LSB step had not
+       settled at mid-sample.
+     - serious
+     - A faster latch core and driver, 300 ps budget at every corner.
+     - Latch block bench; settle row at every corner.
+     - open
+   * - R16
+     - Once the shortest path is lengthened for hold, a wide decoder spread closes the setup window.
+     - serious
+     - Decoder spread at most 15 ps at tt.
+     - Timing block bench, setup margin at the 400 ps launch.
+     - open
+   * - R17
+     - A seven-unit cell patched only into the schematic array is no longer caught once the extracted
+       array replaces it.
+     - serious
+     - One patch changes the schematic and the layout script alike; a nominal DNL run catches it.
+     - Fault entries in ``signoff/piadac.toml``.
+     - open (faults and layout not built)
+   * - R18
+     - Long staircase levels and 30 samples of everything pushed CI past 27 minutes.
+     - minor
+     - Staircase levels of 1 ns in the static and ramp benches.
+     - CI time in ``doc/run_times.rst``.
+     - done

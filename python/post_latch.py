@@ -1,0 +1,69 @@
+#!/usr/bin/env python3
+import os
+
+import numpy as np
+
+from postcommon import Parser, folder, positive, run, single_plot, transient
+from switching import WEIGHTS, group_skew, switch_delays, switching_steps
+
+
+def codes(text):
+    values = [int(item) for item in text.split(",")]
+    if len(values) < 2 or any(not 0 <= value <= 63 for value in values):
+        raise ValueError(f"'{text}' is not a list of at least two codes from 0 to 63")
+    return values
+
+
+def main(argv):
+    parser = Parser("latch clock to switch-pair crossing, per cell and direction")
+    parser.add_argument("--fs", type=positive, default=1e9, help="sample rate (Hz)")
+    parser.add_argument("--codes", type=codes, required=True, help="the deck's codes, one a period")
+    arguments = parser.parse_args(argv)
+    path = os.path.join(folder(arguments), "latch.raw")
+    plot = single_plot(path)
+    period = 1.0 / arguments.fs
+
+    names = ["time", "vddd"]
+    for cell in range(1, 11):
+        names += [f"ck{cell}", f"sw{cell}", f"swb{cell}"]
+    t, vddd, *waves = transient(plot, names)
+
+    moves = []
+    for cell in range(10):
+        clock, sw, swb = waves[3 * cell:3 * cell + 3]
+        events = switch_delays(t, clock, vddd / 2, sw, swb, period)
+        steps = switching_steps(arguments.codes, cell)
+        found = [direction for direction, _ in events]
+        wanted = [direction for _, direction in steps]
+        if found != wanted:
+            raise ValueError(f"{path}: cell {cell + 1} switched {found}, the codes ask for {wanted}")
+        moves.append({step: (direction, delay) for (step, direction), (_, delay) in zip(steps, events)})
+
+    every = np.array([delay for cell in moves for _, delay in cell.values()])
+    on_off = max(abs(np.mean([d for s, d in cell.values() if s > 0]) - np.mean([d for s, d in cell.values() if s < 0]))
+                 for cell in moves)
+
+    # midscale: T2 and T6 against T4, B2, B1 and B0, up and down
+    skews = []
+    for pair in ((31, 32), (32, 31)):
+        steps = [k for k, step in enumerate(zip(arguments.codes, arguments.codes[1:])) if step == pair]
+        if not steps:
+            raise ValueError(f"the codes hold no step from {pair[0]} to {pair[1]}")
+        for k in steps:
+            group = {cell: moves[cell][k] for cell in range(10) if k in moves[cell]}
+            on = [cell for cell, (direction, _) in group.items() if direction > 0]
+            off = [cell for cell, (direction, _) in group.items() if direction < 0]
+            skews.append(abs(group_skew([group[c][1] for c in on], [WEIGHTS[c] for c in on],
+                                        [group[c][1] for c in off], [WEIGHTS[c] for c in off])))
+
+    return [
+        ("ck_to_switch_ps", float(every.max()) * 1e12),
+        ("ck_to_switch_min_ps", float(every.min()) * 1e12),
+        ("cell_skew_ps", float(every.max() - every.min()) * 1e12),
+        ("on_off_ps", float(on_off) * 1e12),
+        ("group_skew_ps", float(max(skews)) * 1e12),
+    ]
+
+
+if __name__ == "__main__":
+    run(main)

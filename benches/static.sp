@@ -1,7 +1,7 @@
-piadac static transfer, 64 codes held 1.25 ns each with CLK low
+piadac static transfer, 64 codes held 1.5 ns each with CLK low
 * a staircase in time, since the dc sweep of the whole circuit stalls in gmin stepping
 * clk held low keeps every latch transparent, so each code reaches the switches at once
-.param fs=0.8e9 clkon=0
+.param fs={1/1.5e-9} clkon=0
 .func code_at(n) {max(0, min(63, n))}
 .include harness.inc
 
@@ -12,7 +12,7 @@ piadac static transfer, 64 codes held 1.25 ns each with CLK low
 
 .control
 set num_threads=1
-tran 20p 80.3n 0 20p
+tran 20p 96.3n 0 20p
 let vdiff = v(outn) - v(outp)
 let iarray = "n.xdut.xloadp.nr1#flow(b_re1)" + "n.xdut.xloadn.nr1#flow(b_re1)"
 let gate1 = v(xdut.sw1)

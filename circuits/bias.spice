@@ -11,9 +11,9 @@ xrefc2 IREF VBC nref VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=
 xtie IREF VBN VSS rsil w=2u l=2u
 
 * cascode bias branch
-* one unit copy sinks IREF/2 from a pmos mirror
-xbsrc nbsrc VBN VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xbcas nmirror VBC nbsrc VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* one unit copy sinks IREF/2 from a pmos mirror. it has no cascode of its own: a cascode biased
+* from VBC made a loop with a stable state at zero current, which a failed operating point found.
+xbsrc nmirror VBN VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * wide pmos keeps VSD above saturation at ss_cold
 xmirror1 nmirror nmirror VDDA VDDA sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmirror2 VBC nmirror VDDA VDDA sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -26,6 +26,5 @@ xdecc VBC VSS cap_cmim w=36.5u l=36.5u
 
 * estimated wire loads
 cwnref nref VSS 3f
-cwnbsrc nbsrc VSS 2f
 cwnmirror nmirror VSS 4f
 .ends piadac_bias

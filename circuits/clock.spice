@@ -1,17 +1,18 @@
 .subckt piadac_clock CLK CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK10 VDDD VSS
 
 * input stage
-* same pin load as a data input
-xinn clkn CLK VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xinp clkn CLK VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* about 15 fF at the pin, like a data input
+xinn clkn CLK VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xinp clkn CLK VDDD VDDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * middle inverter
-xmidn clkp clkn VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmidp clkp clkn VDDD VDDD sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmidn clkp clkn VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmidp clkp clkn VDDD VDDD sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * tree driver
-xdrvn root clkp VSS VSS sg13_lv_nmos w=5u l=0.13u as=1.5p ad=1.5p ps=10.6u pd=10.6u
-xdrvp root clkp VDDD VDDD sg13_lv_pmos w=10u l=0.13u as=3p ad=3p ps=20.6u pd=20.6u
+* sets the insertion, about 125 ps at tt, so the fastest decoder path just clears hold
+xdrvn root clkp VSS VSS sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xdrvp root clkp VDDD VDDD sg13_lv_pmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 
 * estimated wire loads until the block is drawn
 cwclkn clkn VSS 1f

@@ -1,142 +1,227 @@
 .subckt piadac_decoder_input A Y VDDD VSS
-* pin load stays small while the buffer can drive its own distribution stage
-xn Y A VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xp Y A VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* drives the buffer only
+xn Y A VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xp Y A VDDD VDDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends piadac_decoder_input
 
 .subckt piadac_decoder_buffer A Y VDDD VSS
-* drives six gate inputs and the distribution wire
-xn Y A VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xp Y A VDDD VDDD sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* six gate inputs and the line, about 40 fF
+xn Y A VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xp Y A VDDD VDDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 .ends piadac_decoder_buffer
+
+.subckt piadac_decoder_complement_input A Y VDDD VSS
+* drives the complement line through the pass gate, with a wide pmos because the pass
+* gate slows the rising edge most
+xn Y A VSS VSS sg13_lv_nmos w=3.5u l=0.13u as=1.19p ad=1.19p ps=7.68u pd=7.68u
+xp Y A VDDD VDDD sg13_lv_pmos w=10.5u l=0.13u as=3.57p ad=3.57p ps=21.68u pd=21.68u
+.ends piadac_decoder_complement_input
+
+.subckt piadac_decoder_pass A Y VDDD VSS
+* always-on transmission gate in place of the buffer, so the complement line is
+* one inversion from its pin and arrives with the true line
+xn Y VDDD A VSS sg13_lv_nmos w=3.5u l=0.13u as=1.19p ad=1.19p ps=7.68u pd=7.68u
+xp Y VSS A VDDD sg13_lv_pmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u
+.ends piadac_decoder_pass
 
 .subckt piadac_decoder_nand A B Y VDDD VSS
 * A is next to the output, so a gate with B tied high has the timing of A in a live gate
-xna Y A mid VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xnb mid B VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-* single pmos pull-up matches the two stacked nmos
-xpa Y A VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xpb Y B VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xna Y A mid VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xnb mid B VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xpa Y A VDDD VDDD sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xpb Y B VDDD VDDD sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 .ends piadac_decoder_nand
 
 .subckt piadac_decoder_nor A B Y VDDD VSS
-* half the nand pull-down width, since a single nmos pulls down
-xna Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xnb Y B VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-* stacked pmos at twice the width of the nand pull-up
-xpa Y A mid VDDD sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xpb mid B VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* pmos stack wide enough to rise with the nand pull-up
+xna Y A VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnb Y B VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpa Y A mid VDDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xpb mid B VDDD VDDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 .ends piadac_decoder_nor
 
 .subckt piadac_decoder_output A Y VDDD VSS
-* light latch input, so a small inverter keeps the gate load low
-xn Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xp Y A VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* one latch input and 4 fF of line
+xn Y A VSS VSS sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xp Y A VDDD VDDD sg13_lv_pmos w=3.2u l=0.13u as=1.088p ad=1.088p ps=7.08u pd=7.08u
 .ends piadac_decoder_output
+
+.subckt piadac_decoder_load_nand A VDDD VSS
+* gate-only copy of one nand input, the load of a gate the line does not need
+xn VSS A VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xp VDDD A VDDD VDDD sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+.ends piadac_decoder_load_nand
+
+.subckt piadac_decoder_load_nor A VDDD VSS
+* gate-only copy of one nor input
+xn VSS A VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xp VDDD A VDDD VDDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+.ends piadac_decoder_load_nor
+
+.subckt piadac_decoder_cell A B Y VDDD VSS
+xgate A B g VDDD VSS piadac_decoder_nand
+xout g Y VDDD VSS piadac_decoder_output
+cwg g VSS 1f
+.ends piadac_decoder_cell
+
+.subckt piadac_decoder_cellor A B Y VDDD VSS
+xgate A B g VDDD VSS piadac_decoder_nor
+xout g Y VDDD VSS piadac_decoder_output
+cwg g VSS 1f
+.ends piadac_decoder_cellor
 
 .subckt piadac_decoder D5 D4 D3 D2 D1 D0 T1 T1B T2 T2B T3 T3B T4 T4B T5 T5B T6 T6B T7 T7B B2 B2B B1 B1B B0 B0B VDDD VSS
 
-* input buffers
-xin5 D5 d5n VDDD VSS piadac_decoder_input
-xin4 D4 d4n VDDD VSS piadac_decoder_input
-xin3 D3 d3n VDDD VSS piadac_decoder_input
-xin2 D2 d2n VDDD VSS piadac_decoder_input
-xin1 D1 d1n VDDD VSS piadac_decoder_input
-xin0 D0 d0n VDDD VSS piadac_decoder_input
-xbuf5 d5n d5 VDDD VSS piadac_decoder_buffer
-xbuf4 d4n d4 VDDD VSS piadac_decoder_buffer
-xbuf3 d3n d3 VDDD VSS piadac_decoder_buffer
-xbuf2 d2n d2 VDDD VSS piadac_decoder_buffer
-xbuf1 d1n d1 VDDD VSS piadac_decoder_buffer
-xbuf0 d0n d0 VDDD VSS piadac_decoder_buffer
+* input buffers, true lines
+xin5 D5 bit5n VDDD VSS piadac_decoder_input
+xbuf5 bit5n bit5 VDDD VSS piadac_decoder_buffer
+xin4 D4 bit4n VDDD VSS piadac_decoder_input
+xbuf4 bit4n bit4 VDDD VSS piadac_decoder_buffer
+xin3 D3 bit3n VDDD VSS piadac_decoder_input
+xbuf3 bit3n bit3 VDDD VSS piadac_decoder_buffer
+xin2 D2 bit2n VDDD VSS piadac_decoder_input
+xbuf2 bit2n bit2 VDDD VSS piadac_decoder_buffer
+xin1 D1 bit1n VDDD VSS piadac_decoder_input
+xbuf1 bit1n bit1 VDDD VSS piadac_decoder_buffer
+xin0 D0 bit0n VDDD VSS piadac_decoder_input
+xbuf0 bit0n bit0 VDDD VSS piadac_decoder_buffer
 
-* th3 = d5 and d4
-xg1 d5 d4 T1B VDDD VSS piadac_decoder_nand
-xo1 T1B T1 VDDD VSS piadac_decoder_output
-xg5 d5 d4 T5B VDDD VSS piadac_decoder_nand
-xo5 T5B T5 VDDD VSS piadac_decoder_output
+* complement lines
+xcin5 D5 comp5n VDDD VSS piadac_decoder_complement_input
+xpass5 comp5n comp5 VDDD VSS piadac_decoder_pass
+xcin4 D4 comp4n VDDD VSS piadac_decoder_complement_input
+xpass4 comp4n comp4 VDDD VSS piadac_decoder_pass
+xcin3 D3 comp3n VDDD VSS piadac_decoder_complement_input
+xpass3 comp3n comp3 VDDD VSS piadac_decoder_pass
+xcin2 D2 comp2n VDDD VSS piadac_decoder_complement_input
+xpass2 comp2n comp2 VDDD VSS piadac_decoder_pass
+xcin1 D1 comp1n VDDD VSS piadac_decoder_complement_input
+xpass1 comp1n comp1 VDDD VSS piadac_decoder_pass
+xcin0 D0 comp0n VDDD VSS piadac_decoder_complement_input
+xpass0 comp0n comp0 VDDD VSS piadac_decoder_pass
 
-* th2 = d5
-xg2 d5 VDDD T2B VDDD VSS piadac_decoder_nand
-xo2 T2B T2 VDDD VSS piadac_decoder_output
-xg6 d5 VDDD T6B VDDD VSS piadac_decoder_nand
-xo6 T6B T6 VDDD VSS piadac_decoder_output
+* th3 = bit5 and bit4
+xct1 bit5 bit4 T1 VDDD VSS piadac_decoder_cell
+xct5 bit5 bit4 T5 VDDD VSS piadac_decoder_cell
 
-* th1 = d5 or d4
-xg3 d5 d4 T3B VDDD VSS piadac_decoder_nor
-xo3 T3B T3 VDDD VSS piadac_decoder_output
-xg7 d5 d4 T7B VDDD VSS piadac_decoder_nor
-xo7 T7B T7 VDDD VSS piadac_decoder_output
+* th2 = bit5
+xct2 bit5 VDDD T2 VDDD VSS piadac_decoder_cell
+xct6 bit5 VDDD T6 VDDD VSS piadac_decoder_cell
+
+* th1 = bit5 or bit4
+xct3 bit5 bit4 T3 VDDD VSS piadac_decoder_cellor
+xct7 bit5 bit4 T7 VDDD VSS piadac_decoder_cellor
 
 * dummy decoder
-xg4 d3 VDDD T4B VDDD VSS piadac_decoder_nand
-xo4 T4B T4 VDDD VSS piadac_decoder_output
-xg8 d2 VDDD B2B VDDD VSS piadac_decoder_nand
-xo8 B2B B2 VDDD VSS piadac_decoder_output
-xg9 d1 VDDD B1B VDDD VSS piadac_decoder_nand
-xo9 B1B B1 VDDD VSS piadac_decoder_output
-xg10 d0 VDDD B0B VDDD VSS piadac_decoder_nand
-xo10 B0B B0 VDDD VSS piadac_decoder_output
+xct4 bit3 VDDD T4 VDDD VSS piadac_decoder_cell
+xcb2 bit2 VDDD B2 VDDD VSS piadac_decoder_cell
+xcb1 bit1 VDDD B1 VDDD VSS piadac_decoder_cell
+xcb0 bit0 VDDD B0 VDDD VSS piadac_decoder_cell
 
-* load balancing: every buffer drives four nand and two nor inputs
-xdl4a VDDD d4 dl4a VDDD VSS piadac_decoder_nand
-xdl4b VDDD d4 dl4b VDDD VSS piadac_decoder_nand
-xdl3a d3 VDDD dl3a VDDD VSS piadac_decoder_nand
-xdl3b d3 VDDD dl3b VDDD VSS piadac_decoder_nand
-xdl3c d3 VDDD dl3c VDDD VSS piadac_decoder_nand
-xdl3d d3 VSS dl3d VDDD VSS piadac_decoder_nor
-xdl3e d3 VSS dl3e VDDD VSS piadac_decoder_nor
-xdl2a d2 VDDD dl2a VDDD VSS piadac_decoder_nand
-xdl2b d2 VDDD dl2b VDDD VSS piadac_decoder_nand
-xdl2c d2 VDDD dl2c VDDD VSS piadac_decoder_nand
-xdl2d d2 VSS dl2d VDDD VSS piadac_decoder_nor
-xdl2e d2 VSS dl2e VDDD VSS piadac_decoder_nor
-xdl1a d1 VDDD dl1a VDDD VSS piadac_decoder_nand
-xdl1b d1 VDDD dl1b VDDD VSS piadac_decoder_nand
-xdl1c d1 VDDD dl1c VDDD VSS piadac_decoder_nand
-xdl1d d1 VSS dl1d VDDD VSS piadac_decoder_nor
-xdl1e d1 VSS dl1e VDDD VSS piadac_decoder_nor
-xdl0a d0 VDDD dl0a VDDD VSS piadac_decoder_nand
-xdl0b d0 VDDD dl0b VDDD VSS piadac_decoder_nand
-xdl0c d0 VDDD dl0c VDDD VSS piadac_decoder_nand
-xdl0d d0 VSS dl0d VDDD VSS piadac_decoder_nor
-xdl0e d0 VSS dl0e VDDD VSS piadac_decoder_nor
+* complements from the complement lines, nand and nor swapped
+xct1b comp5 comp4 T1B VDDD VSS piadac_decoder_cellor
+xct5b comp5 comp4 T5B VDDD VSS piadac_decoder_cellor
+xct2b comp5 VDDD T2B VDDD VSS piadac_decoder_cell
+xct6b comp5 VDDD T6B VDDD VSS piadac_decoder_cell
+xct3b comp5 comp4 T3B VDDD VSS piadac_decoder_cell
+xct7b comp5 comp4 T7B VDDD VSS piadac_decoder_cell
+xct4b comp3 VDDD T4B VDDD VSS piadac_decoder_cell
+xcb2b comp2 VDDD B2B VDDD VSS piadac_decoder_cell
+xcb1b comp1 VDDD B1B VDDD VSS piadac_decoder_cell
+xcb0b comp0 VDDD B0B VDDD VSS piadac_decoder_cell
+
+* load balancing, so every line carries the gates of four nand and two nor inputs
+xdlbit4a bit4 VDDD VSS piadac_decoder_load_nand
+xdlbit4b bit4 VDDD VSS piadac_decoder_load_nand
+xdlbit3a bit3 VDDD VSS piadac_decoder_load_nand
+xdlbit3b bit3 VDDD VSS piadac_decoder_load_nand
+xdlbit3c bit3 VDDD VSS piadac_decoder_load_nand
+xdlbit3d bit3 VDDD VSS piadac_decoder_load_nor
+xdlbit3e bit3 VDDD VSS piadac_decoder_load_nor
+xdlbit2a bit2 VDDD VSS piadac_decoder_load_nand
+xdlbit2b bit2 VDDD VSS piadac_decoder_load_nand
+xdlbit2c bit2 VDDD VSS piadac_decoder_load_nand
+xdlbit2d bit2 VDDD VSS piadac_decoder_load_nor
+xdlbit2e bit2 VDDD VSS piadac_decoder_load_nor
+xdlbit1a bit1 VDDD VSS piadac_decoder_load_nand
+xdlbit1b bit1 VDDD VSS piadac_decoder_load_nand
+xdlbit1c bit1 VDDD VSS piadac_decoder_load_nand
+xdlbit1d bit1 VDDD VSS piadac_decoder_load_nor
+xdlbit1e bit1 VDDD VSS piadac_decoder_load_nor
+xdlbit0a bit0 VDDD VSS piadac_decoder_load_nand
+xdlbit0b bit0 VDDD VSS piadac_decoder_load_nand
+xdlbit0c bit0 VDDD VSS piadac_decoder_load_nand
+xdlbit0d bit0 VDDD VSS piadac_decoder_load_nor
+xdlbit0e bit0 VDDD VSS piadac_decoder_load_nor
+xdlcomp4a comp4 VDDD VSS piadac_decoder_load_nand
+xdlcomp4b comp4 VDDD VSS piadac_decoder_load_nand
+xdlcomp3a comp3 VDDD VSS piadac_decoder_load_nand
+xdlcomp3b comp3 VDDD VSS piadac_decoder_load_nand
+xdlcomp3c comp3 VDDD VSS piadac_decoder_load_nand
+xdlcomp3d comp3 VDDD VSS piadac_decoder_load_nor
+xdlcomp3e comp3 VDDD VSS piadac_decoder_load_nor
+xdlcomp2a comp2 VDDD VSS piadac_decoder_load_nand
+xdlcomp2b comp2 VDDD VSS piadac_decoder_load_nand
+xdlcomp2c comp2 VDDD VSS piadac_decoder_load_nand
+xdlcomp2d comp2 VDDD VSS piadac_decoder_load_nor
+xdlcomp2e comp2 VDDD VSS piadac_decoder_load_nor
+xdlcomp1a comp1 VDDD VSS piadac_decoder_load_nand
+xdlcomp1b comp1 VDDD VSS piadac_decoder_load_nand
+xdlcomp1c comp1 VDDD VSS piadac_decoder_load_nand
+xdlcomp1d comp1 VDDD VSS piadac_decoder_load_nor
+xdlcomp1e comp1 VDDD VSS piadac_decoder_load_nor
+xdlcomp0a comp0 VDDD VSS piadac_decoder_load_nand
+xdlcomp0b comp0 VDDD VSS piadac_decoder_load_nand
+xdlcomp0c comp0 VDDD VSS piadac_decoder_load_nand
+xdlcomp0d comp0 VDDD VSS piadac_decoder_load_nor
+xdlcomp0e comp0 VDDD VSS piadac_decoder_load_nor
 
 * estimated wire loads until the block is drawn
-* input inverter to buffer, local
-cwd5n d5n VSS 1f
-cwd4n d4n VSS 1f
-cwd3n d3n VSS 1f
-cwd2n d2n VSS 1f
-cwd1n d1n VSS 1f
-cwd0n d0n VSS 1f
-* buffer lines running past the ten gates, dummies at the far end
-cwd5 d5 VSS 6f
-cwd4 d4 VSS 6f
-cwd3 d3 VSS 6f
-cwd2 d2 VSS 6f
-cwd1 d1 VSS 6f
-cwd0 d0 VSS 6f
-* gate to output inverter and to the latch row
-cwt1b T1B VSS 3f
-cwt2b T2B VSS 3f
-cwt3b T3B VSS 3f
-cwt4b T4B VSS 3f
-cwt5b T5B VSS 3f
-cwt6b T6B VSS 3f
-cwt7b T7B VSS 3f
-cwb2b B2B VSS 3f
-cwb1b B1B VSS 3f
-cwb0b B0B VSS 3f
-* output inverter to the latch row
-cwt1 T1 VSS 3f
-cwt2 T2 VSS 3f
-cwt3 T3 VSS 3f
-cwt4 T4 VSS 3f
-cwt5 T5 VSS 3f
-cwt6 T6 VSS 3f
-cwt7 T7 VSS 3f
-cwb2 B2 VSS 3f
-cwb1 B1 VSS 3f
-cwb0 B0 VSS 3f
+* input stage to buffer or pass gate
+cwbit5n bit5n VSS 1f
+cwcomp5n comp5n VSS 1f
+cwbit4n bit4n VSS 1f
+cwcomp4n comp4n VSS 1f
+cwbit3n bit3n VSS 1f
+cwcomp3n comp3n VSS 1f
+cwbit2n bit2n VSS 1f
+cwcomp2n comp2n VSS 1f
+cwbit1n bit1n VSS 1f
+cwcomp1n comp1n VSS 1f
+cwbit0n bit0n VSS 1f
+cwcomp0n comp0n VSS 1f
+* lines running past the ten cells, dummies at the far end
+cwbit5 bit5 VSS 6f
+cwcomp5 comp5 VSS 6f
+cwbit4 bit4 VSS 6f
+cwcomp4 comp4 VSS 6f
+cwbit3 bit3 VSS 6f
+cwcomp3 comp3 VSS 6f
+cwbit2 bit2 VSS 6f
+cwcomp2 comp2 VSS 6f
+cwbit1 bit1 VSS 6f
+cwcomp1 comp1 VSS 6f
+cwbit0 bit0 VSS 6f
+cwcomp0 comp0 VSS 6f
+* output stage to the block edge, the route to the latches is outside
+cwt1 T1 VSS 1f
+cwt1b T1B VSS 1f
+cwt5 T5 VSS 1f
+cwt5b T5B VSS 1f
+cwt2 T2 VSS 1f
+cwt2b T2B VSS 1f
+cwt6 T6 VSS 1f
+cwt6b T6B VSS 1f
+cwt3 T3 VSS 1f
+cwt3b T3B VSS 1f
+cwt7 T7 VSS 1f
+cwt7b T7B VSS 1f
+cwt4 T4 VSS 1f
+cwt4b T4B VSS 1f
+cwb2 B2 VSS 1f
+cwb2b B2B VSS 1f
+cwb1 B1 VSS 1f
+cwb1b B1B VSS 1f
+cwb0 B0 VSS 1f
+cwb0b B0B VSS 1f
 .ends piadac_decoder

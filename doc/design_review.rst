@@ -27,11 +27,12 @@ Plan
        path and a three-stage decoder the next code reaches the latch 22 ps before it closes at
        ss_cold, and a racing MSB cell switches half a period early.
      - serious
-     - Three inverting stages in all from the CLK pin to the latch clock (about 90 ps at tt), never
-       longer than the shortest data path, so the 150 ps launch of the benches is pure hold margin.
-     - Timing block bench (``benches/timing.sp``), hold and setup margins at the latch pins with the
-       launch at 0 ps and at 400 ps; the settle rows.
-     - done at tt; corners open
+     - Three inverting stages in all from the CLK pin to the latch clock, never longer than the
+       shortest data path, so the 150 ps launch of the benches is pure hold margin.
+     - Timing block bench (``benches/timing.sp``): rows hold_margin (launch at the rising edge of
+       CLK) and setup_margin (launch at 400 ps) at every corner; the settle rows.
+     - open: hold margin -1.3 ps at tt and -11.2 ps at ff_hot, met at ss_cold and ss_hot
+       (``signoff/pending``)
    * - R2
      - rsil's temperature coefficient cancels its process spread at both first corners, so the
        headroom case (269 ohm at ss, 85 C, 1.08 V) was not in CI.
@@ -44,16 +45,17 @@ Plan
        settling cannot see.
      - minor
      - Two-inverter input buffers and an even number of inversions to every true output.
-     - The static bench fails unless the differential output rises from code 0 to code 63; the
-       decoder block bench checks all 64 codes against the map.
+     - The static bench fails unless the differential output rises from code 0 to code 63, and
+       unless every switch pair agrees with the decoder map at all 64 codes
+       (``tests/test_post.py`` plants a decoder with NAND and NOR swapped).
      - done
    * - R4
      - 15 units turning off and 16 turning on 5 ps apart at the 31-to-32 step make 0.95 pV s of glitch.
      - minor
      - T2 and T6 within 2 ps of T4, B2, B1 and B0, and every cell within 5 ps.
-     - Latch block bench (``benches/latch.sp``) prints the cell skew and the midscale group skew; glitch
-       row (stretch) at every corner.
-     - done at tt; corners open
+     - Latch block bench (``benches/latch.sp``, whole circuit): rows cell_skew (5 ps) and group_skew
+       (2 ps) at every corner; glitch row (stretch) at every corner.
+     - done
    * - R5
      - The glitch reference step had no start time, and a clean step read about 0.9 pV s.
      - minor
@@ -78,7 +80,7 @@ Plan
      - minor
      - Every run of spectrum length takes at most 8 minutes of one core at its slowest corner.
      - CPU time of every bench at tt and ss_hot, recorded in ``doc/run_times.rst``.
-     - done
+     - done for the circuit benches; the model bench is not built
    * - R9
      - The width (4 nm) and length (2 nm) terms of the PDK's mismatch model do not shrink with area,
        and raise sigma(I)/I at narrow widths.
@@ -97,18 +99,20 @@ Plan
        latch and is back before the sample passes unseen.
      - serious
      - settle_error_lsb is the largest error from mid-sample until the latches next open.
-     - ``tests/test_settling.py``; the ramp bench at every corner; the ramp with data launched at the
-       rising edge of CLK.
-     - done for the measure; the launch at the rising edge is open
+     - ``tests/test_settling.py`` (a code that passes a closed latch and is back by mid-sample is
+       seen); the ramp bench at every corner; the ramp with data launched at the rising edge of CLK
+       at ss_hot and ff_hot, outside CI.
+     - done for the measure and the rows; the runs at the rising edge are open (``crossings``)
    * - S2
      - The data setup limit had no value, so the front end could meet its flow at 1 GHz and still
        deliver data after the latches open.
      - serious
      - The setup limit is 400 ps after the rising edge of CLK at 1 GS/s (150 ps at 2 GS/s), confirmed
        by the timing bench; the front end's flow constrains its outputs to that window.
-     - Timing block bench with the launch at 400 ps; the spectrum at ss_hot launched at the limit;
-       flow slack rows.
-     - open (front end and flow not built)
+     - Timing block bench with the launch at 400 ps (row setup_margin); the spectrum at ss_hot
+       launched at the limit; flow slack rows.
+     - open: setup margin at 400 ps is -23.0 ps at ss_cold and -24.9 ps at ss_hot; front end and
+       flow not built
 
 First circuits
 --------------
@@ -128,22 +132,23 @@ First circuits
        22 ps sooner than one turning off, because the ratioed latch core was flipped by the decoder's
        unequal true and complement drivers.
      - serious
-     - A clocked set-reset latch core: D and DB only drive gates, and the flip is powered by the
-       latch's own stacks when CK rises.
-     - sfdr row at every corner; the latch block bench prints the on-to-off crossing skew.
-     - open
+     - A latch core of two clocked inverters: D and DB only drive gates, and the core's own stacks
+       flip it when CK rises, so both directions are the same mirrored circuit.
+     - sfdr row at every corner; row on_off_skew (2 ps) of the latch block bench at every corner.
+     - done on the schematic (``doc/notes/latch_core.rst``)
    * - R12
      - Clock insertion was 138 ps at tt and the complement outputs passed three stages, so the
        shortest data path was 40 ps.
      - serious
-     - Four stages on every true and complement path; a three-stage clock path sized for about 90 ps.
+     - Four stages on every true and complement path, each latch pin driven by an equal inverter;
+       a three-stage clock path.
      - Timing block bench, launch at 0 ps and at 400 ps.
-     - done at tt; corners open
+     - open (``doc/notes/decoder_timing.rst``)
    * - R13
      - The DC sweep of the whole circuit fails gmin and source stepping at every code.
      - serious
-     - A transient staircase with CLK held low, 1 ns a code.
-     - static bench CPU time in ``doc/run_times.rst``.
+     - A transient staircase with CLK held low, 1.5 ns a code (``doc/notes/static_staircase.rst``).
+     - static bench CPU time in ``doc/run_times.rst``; the dnl row's 30 samples in CI.
      - done
    * - R14
      - Benches stepped at 2 ps at most, seven times slower than needed.
@@ -155,15 +160,15 @@ First circuits
      - CK to switch crossing took 283 ps at tt and 450 ps at ss_hot, so at ss_hot a one-LSB step had not
        settled at mid-sample.
      - serious
-     - A faster latch core and driver, 300 ps budget at every corner.
-     - Latch block bench; settle row at every corner.
-     - open
+     - A faster latch core and a single inverting driver, 300 ps budget at every corner.
+     - Row latch_delay (300 ps) of the latch block bench at every corner; settle row at every corner.
+     - done on the schematic
    * - R16
      - Once the shortest path is lengthened for hold, a wide decoder spread closes the setup window.
      - serious
      - Decoder spread at most 15 ps at tt.
-     - Timing block bench, setup margin at the 400 ps launch.
-     - open
+     - Rows decoder_spread (tt) and setup_margin (every corner) of the timing block bench.
+     - open (``doc/notes/decoder_timing.rst``)
    * - R17
      - A seven-unit cell patched only into the schematic array is no longer caught once the extracted
        array replaces it.
@@ -174,6 +179,7 @@ First circuits
    * - R18
      - Long staircase levels and 30 samples of everything pushed CI past 27 minutes.
      - minor
-     - Staircase levels of 1 ns in the static and ramp benches.
+     - Staircase levels of 1.5 ns in the static and ramp benches (1 ns left ss_hot unsettled), and
+       every bench at ``reltol=1e-3``.
      - CI time in ``doc/run_times.rst``.
      - done

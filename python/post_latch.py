@@ -40,6 +40,10 @@ def main(argv):
         moves.append({step: (direction, delay) for (step, direction), (_, delay) in zip(steps, events)})
 
     every = np.array([delay for cell in moves for _, delay in cell.values()])
+
+    # skew between the cells that switch on the same edge
+    steps = sorted({step for cell in moves for step in cell})
+    skew = max(np.ptp([cell[step][1] for cell in moves if step in cell]) for step in steps)
     on_off = max(abs(np.mean([d for s, d in cell.values() if s > 0]) - np.mean([d for s, d in cell.values() if s < 0]))
                  for cell in moves)
 
@@ -59,7 +63,8 @@ def main(argv):
     return [
         ("ck_to_switch_ps", float(every.max()) * 1e12),
         ("ck_to_switch_min_ps", float(every.min()) * 1e12),
-        ("cell_skew_ps", float(every.max() - every.min()) * 1e12),
+        ("cell_skew_ps", float(skew) * 1e12),
+        ("delay_spread_ps", float(every.max() - every.min()) * 1e12),
         ("on_off_ps", float(on_off) * 1e12),
         ("group_skew_ps", float(max(skews)) * 1e12),
     ]

@@ -38,6 +38,12 @@ def main(argv):
                     f"{path}: cell {cell + 1} is {'off' if state else 'on'} at code {code} "
                     f"(SW {sw:.4g} V, SWB {swb:.4g} V), the decoder map has it {'on' if state else 'off'}")
 
+    # a bias that did not start leaves a dead array, which a failed operating point can do
+    if not iarray[63] > 0.2e-3:
+        raise ValueError(
+            f"{path}: the array carries {iarray[63] * 1e3:.4g} mA at code 63, "
+            f"so the bias has not started")
+
     # sign check, since an inverted decoder passes INL and DNL
     if not vdiff[63] > vdiff[0]:
         raise ValueError(

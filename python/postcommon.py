@@ -78,16 +78,17 @@ def static_staircase(path, names, hold, launch):
             f"the 64 holds up to {ends[-1]:.6g} s")
     values = [np.interp(ends, time, np.real(vector(plot, name))) for name in names]
 
-    # a level still moving over the last quarter of its hold is no static level
+    # a level still moving over the last eighth of its hold is no static level. with the output's
+    # time constant near 110 ps at ss_hot, 0.02 LSB of motion there leaves about 0.005 LSB to go
     levels = np.interp(ends, time, vdiff)
-    earlier = np.interp(ends - hold / 4, time, vdiff)
+    earlier = np.interp(ends - hold / 8, time, vdiff)
     step = abs(levels[-1] - levels[0]) / 63
     drift = np.abs(levels - earlier)
     if step == 0 or np.any(drift > 0.02 * step):
         code = int(np.argmax(drift))
         raise ValueError(
             f"{path}: code {code} still moves by {drift[code] / step if step else np.inf:.3g} LSB "
-            f"over the last quarter of its hold, so the hold of {hold:.6g} s is too short")
+            f"over the last eighth of its hold, so the hold of {hold:.6g} s is too short")
     return values
 
 

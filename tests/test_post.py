@@ -93,6 +93,14 @@ def test_static_cell_against_map(tmp_path, run_post):
     assert_fails(result, "cell 1", "code 16", "decoder map")
 
 
+def test_static_dead_array(tmp_path, run_post):
+    vectors = static_vectors()
+    vectors["iarray"] = np.full(64, 2e-9)
+    write_static(tmp_path, vectors)
+    result, _ = run_post("post_static.py", tmp_path)
+    assert_fails(result, "bias has not started")
+
+
 def test_static_falling_output(tmp_path, run_post):
     vectors = static_vectors()
     vectors["vdiff"] = vectors["vdiff"][::-1].copy()
@@ -117,7 +125,7 @@ def test_static_bad_inputs(tmp_path, run_post):
     result, _ = run_post("post_static.py", tmp_path)
     assert_fails(result, "does not cover")
 
-    # code 20 still creeping up by 0.5 LSB over the last quarter of its hold
+    # code 20 still creeping up by 0.5 LSB over the last eighth of its hold
     wave = staircase(static_vectors())
     end = 150e-12 + 4e-9 * 21
     last = int(np.flatnonzero(np.isclose(wave["time"], end, rtol=0, atol=1e-15))[0])

@@ -133,7 +133,10 @@ def test_latch_figures(tmp_path, run_post):
     assert result.returncode == 0, result.stderr
     assert figures["ck_to_switch_ps"] == pytest.approx(163, abs=0.25)
     assert figures["ck_to_switch_min_ps"] == pytest.approx(158, abs=0.25)
-    assert figures["cell_skew_ps"] == pytest.approx(5, abs=0.25)
+    # T4 late and B1 early never switch on the same edge in the same direction, so the skew
+    # between cells on one edge is 3 ps while the delays span 5 ps
+    assert figures["cell_skew_ps"] == pytest.approx(3, abs=0.25)
+    assert figures["delay_spread_ps"] == pytest.approx(5, abs=0.25)
     assert figures["on_off_ps"] == pytest.approx(2, abs=0.25)
     # 31 to 32: T2, T6 on at 160; T4 off at 161, B2 at 161, B1 at 158, B0 at 161
     down = (8 * 161 + 4 * 161 + 2 * 158 + 1 * 161) / 15

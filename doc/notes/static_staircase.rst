@@ -22,5 +22,10 @@ Fix
 
 The static bench is a transient staircase, and the static levels are read at the end of each hold.
 The switches are 2 um wide, which halves their drain load and brings the output time constant to
-72 ps at tt (glitch bench, ``tau_ps``). A switch pair of 2 um still leaves the cascode its headroom at
-the lowest output of ss_hot.
+72 ps at tt and 111 ps at ss_hot (glitch bench, ``tau_ps``). A switch pair of 2 um still leaves the
+cascode its headroom at the lowest output of ss_hot.
+
+At ss_hot a code only reaches the switches about 450 ps after its launch (decoder and transparent
+latch), so with 1.25 ns holds code 48 still moved by 0.11 LSB over the last quarter of its hold. The
+holds are 1.5 ns in the static bench and in the static part of the ramp bench, which leaves about
+seven time constants of ss_hot before each level is read.

@@ -36,7 +36,37 @@ MOS, rsil and cap_cmim.
 
 ## Results
 
-RESULTS_TABLE
+All figures below are schematic figures (transistors with the schematic array and estimated wire
+loads; the array is not drawn yet), from one `signoff run signoff/piadac.toml` of this revision at the
+four corners, 30 fixed-seed mismatch samples for INL and DNL. Margins are against the
+specification's limits, or against the project's own rows where marked.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Worst margin | Status |
+|---|---|---|---|---|---|---|---|
+| INL, mean + 3 sigma of 30 samples (LSB) | at most 0.5 | 0.095 | | | | 0.405 | met (schematic) |
+| DNL, mean + 3 sigma of 30 samples (LSB) | at most 0.5 | 0.141 | | | | 0.359 | met (schematic) |
+| SFDR, bin 61, 1 GS/s (dBc) | at least 36 | 43.05 | 43.11 | 42.89 | 43.07 | 6.89 | met (schematic) |
+| full-scale current (mA) | 1.9 to 2.1 | 2.006 | 1.994 | 1.981 | 2.036 | 0.064 | met |
+| settling of the up-down ramp (LSB) | at most 0.5 | 0.081 | 0.130 | 0.464 | 0.056 | 0.036 | met |
+| power, bin-61 tone (mW) | at most 8 | 5.26 | | | | 2.74 | met |
+| model SFDR against transistors (dB) | at most 3 | | | | | | model not built |
+| SFDR at 2 GS/s, stretch (dBc) | at least 36 | 42.72 | 18.97 | 28.85 | 42.76 | -17.03 | missed at the slow corners |
+| midscale glitch, stretch (pV s) | at most 0.5 | 0.028 | 0.016 | 0.009 | 0.087 | 0.413 | met |
+| own: CK to switch crossing (ps) | at most 300 | 143.8 | 248.1 | 236.8 | 96.7 | 51.9 | met |
+| own: on against off crossing (ps) | at most 2 | 0.31 | 0.69 | 0.63 | 0.13 | 1.31 | met |
+| own: cell skew (ps) | at most 5 | 1.79 | 1.72 | 2.10 | 2.05 | 2.90 | met |
+| own: midscale group skew (ps) | at most 2 | 0.10 | 0.47 | 0.12 | 0.31 | 1.53 | met |
+| own: hold margin, launch at the rising edge (ps) | at least 0 | -1.3 | 16.9 | 8.7 | -11.2 | -11.2 | missed |
+| own: setup margin, launch at 400 ps (ps) | at least 0 | 16.3 | -23.0 | -24.9 | 30.8 | -24.9 | missed |
+| own: decoder spread (ps) | at most 15 | 57.3 | | | | -42.3 | missed |
+
+The settle_tt row (the ramp at tt alone) reads the same 0.081 LSB as the settle row at tt. The
+missed rows, the stretch SFDR at 2 GS/s and the parts not built yet are listed with their reasons in
+[signoff/pending](signoff/pending) and in the design review table
+([doc/design_review.rst](doc/design_review.rst)). At 2 GS/s a code launched 150 ps after the rising
+edge reaches the latches after they open at the slow corners, which the setup margin at 1 GS/s
+already shows; the decoder's spread is the cause of all three timing misses
+([doc/notes/decoder_timing.rst](doc/notes/decoder_timing.rst)).
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. Until then the rows that are
 not met stand in [signoff/pending](signoff/pending) with their reasons, and `signoff run` ends with
@@ -55,7 +85,7 @@ make spectrum FS=1G BIN=61 # the coherent bin-61 tone at 1 GS/s and its SFDR
 | Command | What it does |
 |---|---|
 | `make budget` | unit-source area from the mismatch relation with the PDK's constants, and INL and DNL yield against sigma(I)/I for the segmented and the plain binary array (`doc/budget_yield.png`) |
-| `make static CORNER=ss` | the 64-code static staircase and its INL, DNL and full-scale current, at one corner or at every corner of a process |
+| `make static CORNER=ss` | the 64-code static transfer (a transient staircase with CLK held low, since a DC sweep of the whole circuit stalls in gmin stepping) and its INL, DNL and full-scale current, at one corner or at every corner of a process |
 | `make spectrum FS=1G BIN=61` | a coherent 128-sample tone and its SFDR and supply power (`FS=2G` for the stretch rate, `CORNER=` as above) |
 | `make ramp`, `make glitch` | the 1 GS/s up-down ramp's settling error, and the midscale glitch impulse |
 | `make timing`, `make latch` | block benches on the whole circuit: hold and setup margins at the latch pins, and the latch and driver delay and skew |
@@ -93,4 +123,4 @@ Debian packages, runs `make test` and then `signoff run` on each configuration i
 | python/ | measurement code (SFDR, INL and DNL, settling, glitch, raw files) and the mismatch budget |
 | signoff/ | `piadac.toml`, the copy of the specification's limits, and `pending` |
 | doc/ | the design review table, design notes, run times and plots |
-| tests/ | tests of the measurement code; `tests/cases/` holds inputs the project writes |
+| tests/ | tests of the measurement code, which build their raw-file inputs in code (`tests/conftest.py`) |

@@ -1,7 +1,8 @@
 piadac de-glitch latches and switch drivers, whole circuit at 1 GS/s
 .param fs=1e9 clkon=1
 * every cell turns on and off, and the midscale step 31 to 32 and back
-.func code_at(n) {n < 2 ? 0 : (n < 3 ? 63 : (n < 4 ? 0 : (n < 5 ? 31 : (n < 6 ? 32 : (n < 7 ? 31 : (n < 8 ? 63 : (n < 9 ? 32 : (n < 10 ? 31 : 0))))))))}
+* a flat sum of one term a period, because ngspice misreads ternaries nested about 16 deep
+.func code_at(n) {63*(abs(n - 2) < 0.5) + 31*(abs(n - 4) < 0.5) + 32*(abs(n - 5) < 0.5) + 31*(abs(n - 6) < 0.5) + 63*(abs(n - 7) < 0.5) + 32*(abs(n - 8) < 0.5) + 31*(abs(n - 9) < 0.5)}
 .include harness.inc
 
 .save v(vddd)

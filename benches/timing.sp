@@ -1,7 +1,8 @@
 piadac data and clock timing at the latch pins, whole circuit at 1 GS/s
 .param fs=1e9 clkon=1
 * every cell both ways, with the single-input cases of the nand and nor gates
-.func code_at(n) {n < 1 ? 0 : (n < 2 ? 0 : (n < 3 ? 63 : (n < 4 ? 0 : (n < 5 ? 16 : (n < 6 ? 0 : (n < 7 ? 32 : (n < 8 ? 48 : (n < 9 ? 32 : (n < 10 ? 48 : (n < 11 ? 16 : (n < 12 ? 48 : (n < 13 ? 0 : (n < 14 ? 31 : (n < 15 ? 32 : (n < 16 ? 31 : (n < 17 ? 0 : (n < 18 ? 63 : (n < 19 ? 0 : (0)))))))))))))))))))}
+* a flat sum of one term a period, because ngspice misreads ternaries nested about 16 deep
+.func code_at(n) {63*(abs(n - 2) < 0.5) + 16*(abs(n - 4) < 0.5) + 32*(abs(n - 6) < 0.5) + 48*(abs(n - 7) < 0.5) + 32*(abs(n - 8) < 0.5) + 48*(abs(n - 9) < 0.5) + 16*(abs(n - 10) < 0.5) + 48*(abs(n - 11) < 0.5) + 31*(abs(n - 13) < 0.5) + 32*(abs(n - 14) < 0.5) + 31*(abs(n - 15) < 0.5) + 63*(abs(n - 17) < 0.5)}
 .include harness.inc
 
 .save v(clk) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vddd)

@@ -1,11 +1,12 @@
 .subckt piadac_clock CLK CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK10 VDDD VSS
 
 * input stage
-* about 15 fF at the pin, like a data input
+* about 15 fF at the pin
 xinn clkn CLK VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xinp clkn CLK VDDD VDDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * middle inverter
+* fan-out of about three into the tree driver
 xmidn clkp clkn VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xmidp clkp clkn VDDD VDDD sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 

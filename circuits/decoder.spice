@@ -5,7 +5,7 @@ xp Y A VDDD VDDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends piadac_decoder_input
 
 .subckt piadac_decoder_buffer A Y VDDD VSS
-* six gate inputs and the line, about 40 fF
+* four nand and two nor inputs (38 um of gate) and the line, about 60 fF
 xn Y A VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xp Y A VDDD VDDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 .ends piadac_decoder_buffer

@@ -4,20 +4,13 @@ import os
 import numpy as np
 
 from postcommon import Parser, folder, positive, run, single_plot, transient
-from switching import WEIGHTS, group_skew, switch_delays, switching_steps
-
-
-def codes(text):
-    values = [int(item) for item in text.split(",")]
-    if len(values) < 2 or any(not 0 <= value <= 63 for value in values):
-        raise ValueError(f"'{text}' is not a list of at least two codes from 0 to 63")
-    return values
+from switching import WEIGHTS, code_list, group_skew, switch_delays, switching_steps
 
 
 def main(argv):
     parser = Parser("latch clock to switch-pair crossing, per cell and direction")
     parser.add_argument("--fs", type=positive, default=1e9, help="sample rate (Hz)")
-    parser.add_argument("--codes", type=codes, required=True, help="the deck's codes, one a period")
+    parser.add_argument("--codes", type=code_list, required=True, help="the deck's codes, one a period")
     arguments = parser.parse_args(argv)
     path = os.path.join(folder(arguments), "latch.raw")
     plot = single_plot(path)

@@ -4,7 +4,7 @@ import os
 import numpy as np
 
 from postcommon import Parser, finite, folder, positive, run, single_plot, transient
-from switching import crossings
+from switching import code_list, crossings, switching_steps
 
 PINS = [f"t{k}" for k in range(1, 8)] + ["b2", "b1", "b0"]
 CODE_PINS = ["d5", "d4", "d3", "d2", "d1", "d0"]
@@ -33,11 +33,11 @@ def first_after(edges, time, what):
     return float(later[0])
 
 
-def margins(path, launch, period):
+def margins(path, launch, period, codes_launched):
     names = ["time", "clk", "vddd"] + CODE_PINS + [f"{pin}{side}" for pin in PINS for side in ("", "b")]
     names += [f"ck{k}" for k in range(1, 11)]
     t, clk, vddd, *waves = transient(single_plot(path), names)
-    codes = waves[:6]
+    code_pins = waves[:6]
     pins = waves[6:26]
     clocks = waves[26:]
     level = vddd / 2
@@ -52,13 +52,20 @@ def margins(path, launch, period):
         opening = crossings(t, clocks[cell], level, 1)
         for edge in clk_rise[:-1]:
             insertion.append(first_after(close, edge, "latch closing") - edge)
+        wanted = len(switching_steps(codes_launched, cell))
         for side in range(2):
-            for start, middle, settled in moves(t, pins[2 * cell + side], vddd):
+            found = moves(t, pins[2 * cell + side], vddd)
+            if len(found) != wanted:
+                name = PINS[cell] + ("b" if side else "")
+                raise ValueError(f"{path}: {name} moved {len(found)} times, the codes ask for {wanted}")
+            for start, middle, settled in found:
                 # the launch and clock edge of the code that made this move
                 cycle = np.floor((start - launch) / period + 1e-9)
                 launched = launch + cycle * period
                 edge = clk_rise[np.argmin(np.abs(clk_rise - (launched - launch)))]
-                pin_edges = [c for wave in codes for direction in (1, -1)
+                if abs(edge - (launched - launch)) > period / 4:
+                    raise ValueError(f"{path}: no rising edge of the clock pin near {launched - launch:.6g} s")
+                pin_edges = [c for wave in code_pins for direction in (1, -1)
                              for c in crossings(t, wave, level, direction) if launched <= c < launched + period]
                 if not pin_edges:
                     raise ValueError(f"{path}: latch pin moves at {middle:.6g} s with no code pin moving before it")
@@ -75,12 +82,15 @@ def main(argv):
     parser.add_argument("--fs", type=positive, default=1e9, help="sample rate (Hz)")
     parser.add_argument("--hold-launch", type=finite, required=True, help="launch after the rising edge, hold run (s)")
     parser.add_argument("--setup-launch", type=finite, required=True, help="launch after the rising edge, setup run (s)")
+    parser.add_argument("--codes", type=code_list, required=True, help="the deck's codes, one a period")
     arguments = parser.parse_args(argv)
     directory = folder(arguments)
     period = 1.0 / arguments.fs
 
-    insertion, hold, _, paths = margins(os.path.join(directory, "timing_hold.raw"), arguments.hold_launch, period)
-    _, _, setup, _ = margins(os.path.join(directory, "timing_setup.raw"), arguments.setup_launch, period)
+    insertion, hold, _, paths = margins(os.path.join(directory, "timing_hold.raw"), arguments.hold_launch, period,
+                                     arguments.codes)
+    _, _, setup, _ = margins(os.path.join(directory, "timing_setup.raw"), arguments.setup_launch, period,
+                            arguments.codes)
     return [
         ("hold_margin_ps", float(hold.min()) * 1e12),
         ("setup_margin_ps", float(setup.min()) * 1e12),

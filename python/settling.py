@@ -1,17 +1,15 @@
 import numpy as np
 
+from switching import crossings
+
 
 def rising_edges(t, v, threshold):
     t = np.asarray(t, dtype=float)
-    above = np.asarray(v, dtype=float) - np.asarray(threshold, dtype=float)
-    if t.ndim != 1 or above.shape != t.shape:
+    v = np.asarray(v, dtype=float)
+    threshold = np.asarray(threshold, dtype=float)
+    if t.ndim != 1 or v.shape != t.shape or threshold.shape not in ((), t.shape):
         raise ValueError("time, waveform and threshold records do not match")
-    if not np.all(np.isfinite(above)) or not np.all(np.diff(t) > 0):
-        raise ValueError("waveform is not finite or time is not increasing")
-
-    index = np.flatnonzero((above[:-1] < 0) & (above[1:] >= 0))
-    fraction = -above[index] / (above[index + 1] - above[index])
-    return t[index] + fraction * (t[index + 1] - t[index])
+    return crossings(t, v - threshold, 0.0, 1)
 
 
 def settle_errors(t, vdiff, opens, period, codes, static_levels):

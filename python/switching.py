@@ -80,3 +80,10 @@ def group_skew(on_times, on_weights, off_times, off_weights):
     on = np.average(np.asarray(on_times, dtype=float), weights=np.asarray(on_weights, dtype=float))
     off = np.average(np.asarray(off_times, dtype=float), weights=np.asarray(off_weights, dtype=float))
     return float(on - off)
+
+
+def code_list(text):
+    values = [int(item) for item in text.split(",")]
+    if len(values) < 2 or any(not 0 <= value <= 63 for value in values):
+        raise ValueError(f"'{text}' is not a list of at least two codes from 0 to 63")
+    return values

@@ -170,38 +170,45 @@ def edges_wave(t, times, rises, width):
     return level
 
 
-def timing_record(launch, insertion, path_true, path_complement, cycles=6):
+TIMING_CODES = [0, 0, 63, 0, 63, 0]
+
+
+def timing_record(launch, insertion, path_true, path_complement, stuck=None):
+    """Every latch pin follows the decoder map for TIMING_CODES, its 50 percent point the given
+    path after the code pins' 50 percent point; stuck names a pin that never moves."""
+    cycles = len(TIMING_CODES)
     t = np.arange(0, cycles * PERIOD + 0.5e-9, 0.5e-12)
     vectors = {"time": t, "vddd": np.full_like(t, VDDD)}
     clock_times = sorted([n * PERIOD for n in range(cycles)] + [n * PERIOD + PERIOD / 2 for n in range(cycles)])
     vectors["clk"] = edges_wave(t, clock_times, [k % 2 == 0 for k in range(len(clock_times))], 50e-12)
     # the latch clock is the inverted pin clock, insertion after it, both at 50 percent
-    ck_times = [x + 25e-12 + insertion - 25e-12 for x in clock_times]
+    ck_times = [x + insertion for x in clock_times]
     ck = VDDD - edges_wave(t, ck_times, [k % 2 == 0 for k in range(len(ck_times))], 50e-12)
     for cell in range(1, 11):
         vectors[f"ck{cell}"] = ck
-    # d5 toggles every cycle from cycle 1, launched 50 ps linear; t1 follows it, t1b opposes it
+    # code pins launched with 50 ps linear edges
     launches = [launch + n * PERIOD for n in range(1, cycles)]
-    rises = [n % 2 == 1 for n in range(1, cycles)]
-    vectors["d5"] = edges_wave(t, launches, rises, 50e-12)
-    for name in ("d4", "d3", "d2", "d1", "d0"):
-        vectors[name] = np.zeros_like(t)
-    # pins: 40 ps linear edges whose 50 percent point is the path after the pin's 50 percent point
-    vectors["t1"] = edges_wave(t, [x + 25e-12 + path_true - 20e-12 for x in launches], rises, 40e-12)
-    vectors["t1b"] = VDDD - edges_wave(t, [x + 25e-12 + path_complement - 20e-12 for x in launches], rises, 40e-12)
-    for cell in range(2, 8):
-        vectors[f"t{cell}"] = np.zeros_like(t)
-        vectors[f"t{cell}b"] = np.full_like(t, VDDD)
-    for name in ("b2", "b1", "b0"):
-        vectors[name] = np.zeros_like(t)
-        vectors[f"{name}b"] = np.full_like(t, VDDD)
+    for bit, name in zip(range(5, -1, -1), ("d5", "d4", "d3", "d2", "d1", "d0")):
+        levels = [(code >> bit) & 1 for code in TIMING_CODES]
+        vectors[name] = edges_wave(t, launches, [bool(x) for x in levels[1:]], 50e-12)
+    # latch pins with 40 ps linear edges
+    names = [f"t{k}" for k in range(1, 8)] + ["b2", "b1", "b0"]
+    for cell, name in enumerate(names):
+        states = [cell_states(code)[cell] for code in TIMING_CODES]
+        times = [x + 25e-12 + path_true - 20e-12 for x in launches]
+        vectors[name] = edges_wave(t, times, [bool(x) for x in states[1:]], 40e-12)
+        times = [x + 25e-12 + path_complement - 20e-12 for x in launches]
+        vectors[name + "b"] = VDDD - edges_wave(t, times, [bool(x) for x in states[1:]], 40e-12)
+    if stuck:
+        vectors[stuck] = np.full_like(t, vectors[stuck][0])
     return vectors
 
 
 def run_timing(tmp_path, run_post, hold_record, setup_record):
     (tmp_path / "timing_hold.raw").write_bytes(raw_text([("Transient Analysis", hold_record)]))
     (tmp_path / "timing_setup.raw").write_bytes(raw_text([("Transient Analysis", setup_record)]))
-    return run_post("post_timing.py", tmp_path, "--fs", "1e9", "--hold-launch", "0", "--setup-launch", "400e-12")
+    return run_post("post_timing.py", tmp_path, "--fs", "1e9", "--hold-launch", "0", "--setup-launch", "400e-12",
+                    "--codes", ",".join(map(str, TIMING_CODES)))
 
 
 @pytest.mark.parametrize("paths", [(150e-12, 170e-12), (170e-12, 150e-12)])
@@ -224,6 +231,13 @@ def test_timing_hold_violation_is_negative(tmp_path, run_post):
                                  timing_record(400e-12, 200e-12, 150e-12, 160e-12))
     assert result.returncode == 0, result.stderr
     assert figures["hold_margin_ps"] == pytest.approx(150 - 16 - 200, abs=0.5)
+
+
+def test_timing_stuck_pin(tmp_path, run_post):
+    result, _ = run_timing(tmp_path, run_post, timing_record(0.0, 130e-12, 150e-12, 160e-12, stuck="t3b"),
+                           timing_record(400e-12, 130e-12, 150e-12, 160e-12))
+    assert result.returncode == 1
+    assert "t3b moved 0 times, the codes ask for 4" in result.stderr
 
 
 def test_timing_bad_inputs(tmp_path, run_post):

@@ -111,7 +111,7 @@ Plan
        by the timing bench; the front end's flow constrains its outputs to that window.
      - Timing block bench with the launch at 400 ps (row setup_margin); the spectrum at ss_hot
        launched at the limit; flow slack rows.
-     - open: setup margin at 400 ps is -23.0 ps at ss_cold and -24.9 ps at ss_hot; front end and
+     - open: setup margin at 400 ps is -14.8 ps at ss_cold and -14.1 ps at ss_hot; front end and
        flow not built
 
 First circuits

@@ -25,10 +25,10 @@ Fix, first cut
 The complement is now built on complement lines: a second input inverter on every D pin, an
 always-on transmission gate in place of the buffer, and the dual gate (NOR for NAND) with its own
 output inverter. Every latch pin is driven by an equal inverter, and every path is still four
-stages. The clock tree driver was doubled, which brings the insertion to 125 ps. In the timing
-bench (``signoff sim ... timing``, one corner at a time) the margins are then +0.05 ps of hold and
-+15 ps of setup at tt, +11 ps and -27 ps at ss_hot, and -10 ps and +30 ps at ff_hot, with a spread
-of 57 ps at tt.
+stages. The clock tree driver was doubled, which brings the insertion to 125 ps. In
+``signoff run signoff/piadac.toml`` the margins are then -1.3 ps of hold and +21.4 ps of setup at
+tt, +16.9 ps and -14.8 ps at ss_cold, +8.7 ps and -14.1 ps at ss_hot, and -11.2 ps and +36.0 ps at
+ff_hot, with a spread of 53.4 ps at tt.
 
 Still open
 ----------

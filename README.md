@@ -57,8 +57,8 @@ specification's limits, or against the project's own rows where marked.
 | own: cell skew (ps) | at most 5 | 1.79 | 1.72 | 2.10 | 2.05 | 2.90 | met |
 | own: midscale group skew (ps) | at most 2 | 0.10 | 0.47 | 0.12 | 0.31 | 1.53 | met |
 | own: hold margin, launch at the rising edge (ps) | at least 0 | -1.3 | 16.9 | 8.7 | -11.2 | -11.2 | missed |
-| own: setup margin, launch at 400 ps (ps) | at least 0 | 16.3 | -23.0 | -24.9 | 30.8 | -24.9 | missed |
-| own: decoder spread (ps) | at most 15 | 57.3 | | | | -42.3 | missed |
+| own: setup margin, launch at 400 ps (ps) | at least 0 | 21.4 | -14.8 | -14.1 | 36.0 | -14.8 | missed |
+| own: decoder spread (ps) | at most 15 | 53.4 | | | | -38.4 | missed |
 
 The settle_tt row (the ramp at tt alone) reads the same 0.081 LSB as the settle row at tt. The
 missed rows, the stretch SFDR at 2 GS/s and the parts not built yet are listed with their reasons in

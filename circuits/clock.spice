@@ -1,19 +1,24 @@
 .subckt piadac_clock CLK CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK10 VDDD VSS
 
+* every stage is skewed toward the edges that close the latches (CLK rising), so the latches
+* close early for hold and open late for setup. a balanced chain left -7 ps of hold at ff_hot.
+* a stronger skew widens both margins but leaves CK a runt pulse at 2 GS/s at the slow corners
+
 * input stage
-* about 15 fF at the pin
-xinn clkn CLK VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xinp clkn CLK VDDD VDDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* strong nmos for CLK rising, about 20 fF at the pin
+xinn clkn CLK VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xinp clkn CLK VDDD VDDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * middle inverter
-* fan-out of about three into the tree driver
-xmidn clkp clkn VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmidp clkp clkn VDDD VDDD sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* strong pmos for the same edge
+xmidn clkp clkn VSS VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmidp clkp clkn VDDD VDDD sg13_lv_pmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 
 * tree driver
-* sets the insertion, about 125 ps at tt, so the fastest decoder path just clears hold
-xdrvn root clkp VSS VSS sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xdrvp root clkp VDDD VDDD sg13_lv_pmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u
+* ten latch clock inputs and 55 fF of tree; the latches close about 109 ps after CLK rises and
+* open about 173 ps after it falls at tt
+xdrvn root clkp VSS VSS sg13_lv_nmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xdrvp root clkp VDDD VDDD sg13_lv_pmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u
 
 * estimated wire loads until the block is drawn
 cwclkn clkn VSS 1f

@@ -1,61 +1,67 @@
 .subckt piadac_decoder_input A Y VDDD VSS
 * drives the buffer only
-xn Y A VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xp Y A VDDD VDDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xn Y A VSS VSS sg13_lv_nmos w=3.4u l=0.13u as=1.156p ad=1.156p ps=7.48u pd=7.48u
+xp Y A VDDD VDDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 .ends piadac_decoder_input
 
 .subckt piadac_decoder_buffer A Y VDDD VSS
-* four nand and two nor inputs (38 um of gate) and the line, about 60 fF
-xn Y A VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xp Y A VDDD VDDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* four nand and two nor inputs (about 80 um of gate) and the line
+xn Y A VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xp Y A VDDD VDDD sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 .ends piadac_decoder_buffer
 
 .subckt piadac_decoder_complement_input A Y VDDD VSS
 * drives the complement line through the pass gate, with a wide pmos because the pass
 * gate slows the rising edge most
-xn Y A VSS VSS sg13_lv_nmos w=3.5u l=0.13u as=1.19p ad=1.19p ps=7.68u pd=7.68u
-xp Y A VDDD VDDD sg13_lv_pmos w=10.5u l=0.13u as=3.57p ad=3.57p ps=21.68u pd=21.68u
+xn Y A VSS VSS sg13_lv_nmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u
+xp Y A VDDD VDDD sg13_lv_pmos w=29.4u l=0.13u as=9.996p ad=9.996p ps=59.48u pd=59.48u
 .ends piadac_decoder_complement_input
 
 .subckt piadac_decoder_pass A Y VDDD VSS
 * always-on transmission gate in place of the buffer, so the complement line is
 * one inversion from its pin and arrives with the true line
-xn Y VDDD A VSS sg13_lv_nmos w=3.5u l=0.13u as=1.19p ad=1.19p ps=7.68u pd=7.68u
-xp Y VSS A VDDD sg13_lv_pmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u
+xn Y VDDD A VSS sg13_lv_nmos w=7u l=0.13u as=2.38p ad=2.38p ps=14.68u pd=14.68u
+xp Y VSS A VDDD sg13_lv_pmos w=15.4u l=0.13u as=5.236p ad=5.236p ps=31.48u pd=31.48u
 .ends piadac_decoder_pass
 
 .subckt piadac_decoder_nand A B Y VDDD VSS
-* A is next to the output, so a gate with B tied high has the timing of A in a live gate
-xna Y A mid VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xnb mid B VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xpa Y A VDDD VDDD sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xpb Y B VDDD VDDD sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+* the stack is split in two halves with the inputs in opposite order, so both inputs see
+* the same stack position and a gate with B tied high times like a live one
+xna1 Y A m1 VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xnb1 m1 B VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xnb2 Y B m2 VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xna2 m2 A VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* wide enough that the single-input rise is not the slowest edge
+xpa Y A VDDD VDDD sg13_lv_pmos w=4.25u l=0.13u as=1.445p ad=1.445p ps=9.18u pd=9.18u
+xpb Y B VDDD VDDD sg13_lv_pmos w=4.25u l=0.13u as=1.445p ad=1.445p ps=9.18u pd=9.18u
 .ends piadac_decoder_nand
 
 .subckt piadac_decoder_nor A B Y VDDD VSS
-* pmos stack wide enough to rise with the nand pull-up
-xna Y A VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnb Y B VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpa Y A mid VDDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xpb mid B VDDD VDDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xna Y A VSS VSS sg13_lv_nmos w=3.4u l=0.13u as=1.156p ad=1.156p ps=7.48u pd=7.48u
+xnb Y B VSS VSS sg13_lv_nmos w=3.4u l=0.13u as=1.156p ad=1.156p ps=7.48u pd=7.48u
+* split pmos stack, as in the nand
+xpa1 Y A m1 VDDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xpb1 m1 B VDDD VDDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xpb2 Y B m2 VDDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xpa2 m2 A VDDD VDDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 .ends piadac_decoder_nor
 
 .subckt piadac_decoder_output A Y VDDD VSS
 * one latch input and 4 fF of line
-xn Y A VSS VSS sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xn Y A VSS VSS sg13_lv_nmos w=1.44u l=0.13u as=0.4896p ad=0.4896p ps=3.56u pd=3.56u
 xp Y A VDDD VDDD sg13_lv_pmos w=3.2u l=0.13u as=1.088p ad=1.088p ps=7.08u pd=7.08u
 .ends piadac_decoder_output
 
 .subckt piadac_decoder_load_nand A VDDD VSS
 * gate-only copy of one nand input, the load of a gate the line does not need
-xn VSS A VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xp VDDD A VDDD VDDD sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xn VSS A VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xp VDDD A VDDD VDDD sg13_lv_pmos w=4.25u l=0.13u as=1.445p ad=1.445p ps=9.18u pd=9.18u
 .ends piadac_decoder_load_nand
 
 .subckt piadac_decoder_load_nor A VDDD VSS
 * gate-only copy of one nor input
-xn VSS A VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xp VDDD A VDDD VDDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xn VSS A VSS VSS sg13_lv_nmos w=3.4u l=0.13u as=1.156p ad=1.156p ps=7.48u pd=7.48u
+xp VDDD A VDDD VDDD sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 .ends piadac_decoder_load_nor
 
 .subckt piadac_decoder_cell A B Y VDDD VSS

@@ -12,7 +12,7 @@ hertz_1G := 1e9
 hertz_2G := 2e9
 fs_hertz = $(or $(hertz_$(FS)),$(error FS must be 1G or 2G))
 
-.PHONY: all setup test budget static spectrum ramp glitch timing latch signoff clean
+.PHONY: all setup test budget static spectrum ramp glitch timing latch signoff clean layout extract
 
 all: test
 
@@ -25,14 +25,14 @@ test:
 budget:
 	$(PYTHON) python/budget.py
 
-static:
+static: layout
 	@set -e; for corner in $(call corners,$(CORNER)); do \
 	    echo "== static at $$corner"; \
 	    signoff sim $(CONFIG) static --corner $$corner --samples 0; \
 	done
 
 # any bin and rate: the deck and its configuration are copied to build/make with the tone swapped
-spectrum:
+spectrum: layout
 	@mkdir -p build/make
 	sed -e '1s/.*/piadac spectrum, coherent tone at bin $(BIN) of 128, $(FS)S\/s/' \
 	    -e 's/^\.param fs=.*/.param fs=$(fs_hertz) tone=$(BIN) clkon=1/' \
@@ -44,14 +44,22 @@ spectrum:
 	    signoff sim build/make/piadac.toml spectrum --corner $$corner; \
 	done
 
-ramp glitch timing latch:
+ramp glitch timing latch: layout
 	@set -e; for corner in $(call corners,$(CORNER)); do \
 	    echo "== $@ at $$corner"; \
 	    signoff sim $(CONFIG) $@ --corner $$corner; \
 	done
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 clean:
 	rm -rf build
+
+# drawn array; every bench simulates its extracted netlist
+layout:
+	$(PYTHON) layout/array.py
+
+extract: layout
+	signoff run signoff/array.toml
+	signoff extract signoff/array.toml piadac_array

@@ -8,8 +8,6 @@ xcas com VBC src VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68
 * leaves the cascode 113 mV above the 0.28 V source node
 xswp OUTP SW com VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xswn OUTN SWB com VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* drain-to-switch wiring inside the unit
-cwcom com VSS 1f
 .ends piadac_unit
 
 .subckt piadac_array SW1 SWB1 SW2 SWB2 SW3 SWB3 SW4 SWB4 SW5 SWB5 SW6 SWB6 SW7 SWB7 SW8 SWB8 SW9 SWB9 SW10 SWB10 OUTP OUTN VBN VBC VSS
@@ -88,32 +86,42 @@ xu9_2 SW9 SWB9 OUTP OUTN VBN VBC VSS piadac_unit
 xu10_1 SW10 SWB10 OUTP OUTN VBN VBC VSS piadac_unit
 * spare unit of the 8 by 8 grid, every terminal on VSS
 xspare VSS VSS VSS VSS VSS VSS VSS piadac_unit
+* ring of 36 dummy units around the grid, tied off like the spare
+xdummy1 VSS VSS VSS VSS VSS VSS VSS piadac_unit
+xdummy2 VSS VSS VSS VSS VSS VSS VSS piadac_unit
+xdummy3 VSS VSS VSS VSS VSS VSS VSS piadac_unit
+xdummy4 VSS VSS VSS VSS VSS VSS VSS piadac_unit
+xdummy5 VSS VSS VSS VSS VSS VSS VSS piadac_unit
+xdummy6 VSS VSS VSS VSS VSS VSS VSS piadac_unit
+xdummy7 VSS VSS VSS VSS VSS VSS VSS piadac_unit
+xdummy8 VSS VSS VSS VSS VSS VSS VSS piadac_unit
+xdummy9 VSS VSS VSS VSS VSS VSS VSS piadac_unit
+xdummy10 VSS VSS VSS VSS VSS VSS VSS piadac_unit
+xdummy11 VSS VSS VSS VSS VSS VSS VSS piadac_unit
+xdummy12 VSS VSS VSS VSS VSS VSS VSS piadac_unit
+xdummy13 VSS VSS VSS VSS VSS VSS VSS piadac_unit
+xdummy14 VSS VSS VSS VSS VSS VSS VSS piadac_unit
+xdummy15 VSS VSS VSS VSS VSS VSS VSS piadac_unit
+xdummy16 VSS VSS VSS VSS VSS VSS VSS piadac_unit
+xdummy17 VSS VSS VSS VSS VSS VSS VSS piadac_unit
+xdummy18 VSS VSS VSS VSS VSS VSS VSS piadac_unit
+xdummy19 VSS VSS VSS VSS VSS VSS VSS piadac_unit
+xdummy20 VSS VSS VSS VSS VSS VSS VSS piadac_unit
+xdummy21 VSS VSS VSS VSS VSS VSS VSS piadac_unit
+xdummy22 VSS VSS VSS VSS VSS VSS VSS piadac_unit
+xdummy23 VSS VSS VSS VSS VSS VSS VSS piadac_unit
+xdummy24 VSS VSS VSS VSS VSS VSS VSS piadac_unit
+xdummy25 VSS VSS VSS VSS VSS VSS VSS piadac_unit
+xdummy26 VSS VSS VSS VSS VSS VSS VSS piadac_unit
+xdummy27 VSS VSS VSS VSS VSS VSS VSS piadac_unit
+xdummy28 VSS VSS VSS VSS VSS VSS VSS piadac_unit
+xdummy29 VSS VSS VSS VSS VSS VSS VSS piadac_unit
+xdummy30 VSS VSS VSS VSS VSS VSS VSS piadac_unit
+xdummy31 VSS VSS VSS VSS VSS VSS VSS piadac_unit
+xdummy32 VSS VSS VSS VSS VSS VSS VSS piadac_unit
+xdummy33 VSS VSS VSS VSS VSS VSS VSS piadac_unit
+xdummy34 VSS VSS VSS VSS VSS VSS VSS piadac_unit
+xdummy35 VSS VSS VSS VSS VSS VSS VSS piadac_unit
+xdummy36 VSS VSS VSS VSS VSS VSS VSS piadac_unit
 
-* estimated wire loads until the array is drawn
-* output trees: 64 units at 0.7 fF of wire each
-cwoutp OUTP VSS 45f
-cwoutn OUTN VSS 45f
-cwvbn VBN VSS 60f
-cwvbc VBC VSS 60f
-* switch lines: 2 fF of trunk plus 1 fF a unit
-cwsw1 SW1 VSS 10f
-cwswb1 SWB1 VSS 10f
-cwsw2 SW2 VSS 10f
-cwswb2 SWB2 VSS 10f
-cwsw3 SW3 VSS 10f
-cwswb3 SWB3 VSS 10f
-cwsw4 SW4 VSS 10f
-cwswb4 SWB4 VSS 10f
-cwsw5 SW5 VSS 10f
-cwswb5 SWB5 VSS 10f
-cwsw6 SW6 VSS 10f
-cwswb6 SWB6 VSS 10f
-cwsw7 SW7 VSS 10f
-cwswb7 SWB7 VSS 10f
-cwsw8 SW8 VSS 6f
-cwswb8 SWB8 VSS 6f
-cwsw9 SW9 VSS 4f
-cwswb9 SWB9 VSS 4f
-cwsw10 SW10 VSS 3f
-cwswb10 SWB10 VSS 3f
 .ends piadac_array

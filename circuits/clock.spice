@@ -15,8 +15,7 @@ xmidn clkp clkn VSS VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd
 xmidp clkp clkn VDDD VDDD sg13_lv_pmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 
 * tree driver
-* ten latch clock inputs and 55 fF of tree; the latches close about 109 ps after CLK rises and
-* open about 173 ps after it falls at tt
+* ten latch clock inputs and 55 fF of tree; the latches close about 115 ps after CLK rises at tt
 xdrvn root clkp VSS VSS sg13_lv_nmos w=24u l=0.13u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 xdrvp root clkp VDDD VDDD sg13_lv_pmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u
 

@@ -73,7 +73,7 @@ def prepare(job, bench, corner, edit_bench=None, edit_files=None, extra_corner=N
         config = sub(config, post[0], post[1], "signoff/piadac.toml")
     if extra_corner:
         config += corner_table(corner, extra_corner)
-    path = os.path.join(folder, "piadac.toml")
+    path = os.path.join(folder, f"{job}.toml")
     with open(path, "w") as handle:
         handle.write(config)
     return os.path.relpath(path, ROOT)
@@ -86,9 +86,11 @@ def run(job, config, bench, corner):
     with open(log, "w") as handle:
         handle.write(result.stdout + result.stderr)
     figures = re.findall(rf"^{re.escape(bench)} {re.escape(corner)}: (.*)$", result.stdout, flags=re.M)
-    if result.returncode != 0 or not figures:
+    missed = re.findall(r"^row (\S+), missed", result.stdout, flags=re.M)
+    # signoff sim also exits non-zero when a row is missed, which is a result and not a failed run
+    if not figures or (result.returncode != 0 and not missed):
         return job, f"FAILED (exit {result.returncode}, see {os.path.relpath(log, ROOT)})"
-    return job, figures[-1]
+    return job, figures[-1] + (f"; rows missed: {', '.join(missed)}" if missed else "")
 
 
 def crossing_jobs():

@@ -4,8 +4,8 @@ xsrc src VBN VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68
 * cascode: short and wide, so it stays saturated with 0.1 V across it at ss_hot
 xcas com VBC src VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * switches: 2u halves the drain load that 64 units hang on each output (tau 73 ps at tt).
-* at ss_hot and code 63 the switch holds com at 0.39 V with the output at 0.55 V, which
-* leaves the cascode 113 mV above the 0.28 V source node
+* at ss_hot and code 63 the switch works near triode with the output at 0.55 V, so the cascode's
+* room there is set by VBC (circuits/bias.spice)
 xswp OUTP SW com VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xswn OUTN SWB com VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends piadac_unit

@@ -17,8 +17,9 @@ xbsrc nmirror VBN VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=
 * wide pmos keeps VSD above saturation at ss_cold
 xmirror1 nmirror nmirror VDDA VDDA sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmirror2 VBC nmirror VDDA VDDA sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* diode sets VBC near VGS(cascode) + 0.2 V, about 0.15 V over the reference cascode's saturation
-xdiode VBC VBC VSS VSS sg13_lv_nmos w=1.5u l=2u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* diode sets VBC. at 1.5 um the drawn array's cascodes ran out of room at the lowest output at
+* ss_hot and the ramp read 0.51 LSB there; 2 um lowers VBC by about 65 mV and gives 0.41 LSB
+xdiode VBC VBC VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * decoupling, 2 pF each
 xdecn VBN VSS cap_cmim w=36.5u l=36.5u

@@ -31,8 +31,8 @@ Plan
        shortest data path, so the 150 ps launch of the benches is pure hold margin.
      - Timing block bench (``benches/timing.sp``): rows hold_margin (launch at the rising edge of
        CLK) and setup_margin (launch at 400 ps) at every corner; the settle rows.
-     - open: hold margin -1.3 ps at tt and -11.2 ps at ff_hot, met at ss_cold and ss_hot
-       (``signoff/pending``)
+     - done: hold margin met at every corner and at the four crossings outside CI
+       (``doc/notes/crossings.rst``)
    * - R2
      - rsil's temperature coefficient cancels its process spread at both first corners, so the
        headroom case (269 ohm at ss, 85 C, 1.08 V) was not in CI.
@@ -102,7 +102,8 @@ Plan
      - ``tests/test_settling.py`` (a code that passes a closed latch and is back by mid-sample is
        seen); the ramp bench at every corner; the ramp with data launched at the rising edge of CLK
        at ss_hot and ff_hot, outside CI.
-     - done for the measure and the rows; the runs at the rising edge are open (``crossings``)
+     - done: at the rising edge the ramp reads 0.430 LSB at ss_hot and 0.053 LSB at ff_hot
+       (``doc/notes/crossings.rst``)
    * - S2
      - The data setup limit had no value, so the front end could meet its flow at 1 GHz and still
        deliver data after the latches open.
@@ -111,8 +112,8 @@ Plan
        by the timing bench; the front end's flow constrains its outputs to that window.
      - Timing block bench with the launch at 400 ps (row setup_margin); the spectrum at ss_hot
        launched at the limit; flow slack rows.
-     - open: setup margin at 400 ps is -14.8 ps at ss_cold and -14.1 ps at ss_hot; front end and
-       flow not built
+     - done for the macro: setup margin met at 400 ps at every corner, and the tone at ss_hot
+       launched at 400 ps keeps 42.9 dBc; open for the front end and its flow, not built yet
 
 First circuits
 --------------
@@ -143,7 +144,8 @@ First circuits
      - Four stages on every true and complement path, each latch pin driven by an equal inverter;
        a three-stage clock path.
      - Timing block bench, launch at 0 ps and at 400 ps.
-     - open (``doc/notes/decoder_timing.rst``)
+     - done: with split decoder stacks and a clock chain skewed toward the closing edge, hold and
+       setup margins hold at every corner (``doc/notes/decoder_timing.rst``)
    * - R13
      - The DC sweep of the whole circuit fails gmin and source stepping at every code.
      - serious
@@ -168,7 +170,8 @@ First circuits
      - serious
      - Decoder spread at most 15 ps at tt.
      - Rows decoder_spread (tt) and setup_margin (every corner) of the timing block bench.
-     - open (``doc/notes/decoder_timing.rst``)
+     - open: setup margin met at every corner, so the 400 ps limit stands; the spread is 32.6 ps
+       at tt after three recorded attempts (``doc/notes/decoder_timing.rst``, ``signoff/pending``)
    * - R17
      - A seven-unit cell patched only into the schematic array is no longer caught once the extracted
        array replaces it.

@@ -17,7 +17,10 @@ def main(argv):
     arguments = parser.parse_args(argv)
     path = os.path.join(folder(arguments), "static.raw")
     names = ["vdiff", "iarray", "vddd"] + GATES
-    vdiff, iarray, vddd, *gates = static_staircase(path, names, arguments.hold, arguments.launch)
+    # motion at the end of a hold is a figure with its own row here, so that a circuit too broken to
+    # settle still reports its full-scale current
+    vdiff, iarray, vddd, *gates, motion = static_staircase(path, names, arguments.hold, arguments.launch,
+                                                           strict=False)
 
     # every switch gate must sit near a rail, because a latch left half-way
     # by the starting operating point would otherwise pass unseen
@@ -60,6 +63,7 @@ def main(argv):
         ("lsb_mv", lsb * 1e3),
         ("dnl_worst_code", dnl_code),
         ("inl_worst_code", inl_code),
+        ("hold_motion_lsb", motion),
     ]
 
 

@@ -65,9 +65,11 @@ def transient(plot, names):
     return vectors
 
 
-def static_staircase(path, names, hold, launch):
+def static_staircase(path, names, hold, launch, strict=True):
     """Per-code values of a staircase run: code k is launched at launch + k * hold and
-    read at the end of its hold, just before the next code is launched."""
+    read at the end of its hold, just before the next code is launched. With strict false the
+    largest motion over the last eighth of a hold (LSB) is returned after the values instead of
+    failing the run, for a bench that judges it as a figure."""
     plot = single_plot(path)
     time, vdiff = transient(plot, ["time", "vdiff"])
     ends = launch + hold * np.arange(1, 65)
@@ -84,10 +86,14 @@ def static_staircase(path, names, hold, launch):
     earlier = np.interp(ends - hold / 8, time, vdiff)
     step = abs(levels[-1] - levels[0]) / 63
     drift = np.abs(levels - earlier)
-    if step == 0 or np.any(drift > 0.02 * step):
+    if step == 0:
+        raise ValueError(f"{path}: the output does not move from code 0 to code 63")
+    if not strict:
+        return values + [float(drift.max() / step)]
+    if np.any(drift > 0.02 * step):
         code = int(np.argmax(drift))
         raise ValueError(
-            f"{path}: code {code} still moves by {drift[code] / step if step else np.inf:.3g} LSB "
+            f"{path}: code {code} still moves by {drift[code] / step:.3g} LSB "
             f"over the last eighth of its hold, so the hold of {hold:.6g} s is too short")
     return values
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Runs outside CI: the crossings of the supply and temperature ranges, and every bench with its
-time step halved. Each run gets its own copy of the benches, circuits and configuration under
+"""Runs outside CI: the crossings of the supply and temperature ranges, every bench with its time
+step halved, and every bench at ss_hot for its CPU time. Each run gets its own copy of the benches, circuits and configuration under
 build/variants, so that runs of one bench can go in parallel."""
 import argparse
 import os
@@ -42,7 +42,7 @@ def halve_steps(name, text):
                           text, flags=re.M)
     if name == "tone.inc":
         return sub(text, "{20e-12*", "{10e-12*", name)
-    if name.endswith(".sp") and count == 0 and "tone.inc" not in text:
+    if name[:-3] in ALL_BENCHES and count == 0 and "tone.inc" not in text:
         raise SystemExit(f"variants: no transient with a maximum step in {name}")
     return text
 
@@ -81,7 +81,9 @@ def prepare(job, bench, corner, edit_bench=None, edit_files=None, extra_corner=N
 
 def run(job, config, bench, corner):
     log = os.path.join(ROOT, "build", "variants", job, "run.log")
-    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0"]
+    # /usr/bin/time counts the simulator too, since signoff waits for it
+    command = ["/usr/bin/time", "-f", "cpu_seconds=%U %S", "signoff", "sim", config, bench, "--corner", corner,
+               "--samples", "0"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     with open(log, "w") as handle:
         handle.write(result.stdout + result.stderr)
@@ -90,7 +92,9 @@ def run(job, config, bench, corner):
     # signoff sim also exits non-zero when a row is missed, which is a result and not a failed run
     if not figures or (result.returncode != 0 and not missed):
         return job, f"FAILED (exit {result.returncode}, see {os.path.relpath(log, ROOT)})"
-    return job, figures[-1] + (f"; rows missed: {', '.join(missed)}" if missed else "")
+    times = re.findall(r"^cpu_seconds=([\d.]+) ([\d.]+)$", result.stderr, flags=re.M)
+    seconds = sum(float(value) for value in times[-1]) if times else float("nan")
+    return job, figures[-1] + (f"; rows missed: {', '.join(missed)}" if missed else "") + f"; cpu {seconds:.0f} s"
 
 
 def crossing_jobs():
@@ -129,12 +133,21 @@ def halved_jobs():
     return jobs
 
 
+def time_jobs():
+    jobs = []
+    for bench in ALL_BENCHES:
+        job = f"time_{bench}_ss_hot"
+        jobs.append((job, prepare(job, bench, "ss_hot"), bench, "ss_hot"))
+    return jobs
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("what", choices=["crossings", "halved"])
+    parser.add_argument("what", choices=["crossings", "halved", "times"],
+                        help="the crossings, every bench at tt with a full and a halved step, or every bench at ss_hot")
     parser.add_argument("-j", "--jobs", type=int, default=4, help="runs at once, one core each")
     arguments = parser.parse_args()
-    jobs = crossing_jobs() if arguments.what == "crossings" else halved_jobs()
+    jobs = {"crossings": crossing_jobs, "halved": halved_jobs, "times": time_jobs}[arguments.what]()
     with ThreadPoolExecutor(arguments.jobs) as pool:
         results = list(pool.map(lambda job: run(*job), jobs))
     failed = False

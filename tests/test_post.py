@@ -125,14 +125,16 @@ def test_static_bad_inputs(tmp_path, run_post):
     result, _ = run_post("post_static.py", tmp_path)
     assert_fails(result, "does not cover")
 
-    # code 20 still creeping up by 0.5 LSB over the last eighth of its hold
+    # code 20 still creeping up by 0.5 LSB over the last eighth of its hold: the static post reports
+    # it as a figure, which its own row judges
     wave = staircase(static_vectors())
     end = 150e-12 + 4e-9 * 21
     last = int(np.flatnonzero(np.isclose(wave["time"], end, rtol=0, atol=1e-15))[0])
     wave["vdiff"][last] += 0.5 * LSB
     (tmp_path / "static.raw").write_bytes(raw_text([("Transient Analysis", wave)]))
-    result, _ = run_post("post_static.py", tmp_path)
-    assert_fails(result, "code 20", "still moves")
+    result, figures = run_post("post_static.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["hold_motion_lsb"] > 0.02
 
     data = raw_text([("Transient Analysis", staircase(static_vectors()))])
     (tmp_path / "static.raw").write_bytes(data[:-100])

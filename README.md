@@ -72,6 +72,28 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. Until the
 not met stand in [signoff/pending](signoff/pending) with their reasons, and `signoff run` ends with
 `SIGNOFF OPEN`.
 
+## Layout
+
+The drawn core is the array, `piadac_array`: the 63 units and a spare in an 8 by 8 common-centroid
+grid inside a ring of 36 dummy units, 106.4 by 109.0 um. Each 8-unit cell has two units in each
+quadrant, side by side in one row and point-symmetric about the centre, the 4-unit cell has one
+unit in each quadrant, the 2-unit cell is a point-symmetric pair at the centre, and the 1-unit cell
+sits next to it. OUTP and OUTN are balanced H-trees on metal4 and metal5, VBN, VBC and VSS are
+straps along every row, and each cell's switch lines run as a pair between VSS shields.
+`layout/array.py` places the PDK's PCells one at a time, `signoff run signoff/array.toml` checks DRC
+and LVS and holds the array's own full-scale row on its extracted netlist, and every bench of
+`signoff/piadac.toml` simulates that extracted netlist (capacitance only) in place of the schematic
+array. The PNG below is made by `layout/plot.py`.
+
+![array layout](doc/array_layout.png)
+
+| Net | Extracted wiring capacitance (fF) |
+|---|---|
+| SW and SWB of each 8-unit cell | 40.7 to 41.1 |
+| SW and SWB of the 4-, 2- and 1-unit cells | 57.5, 44.6, 25.4 |
+| OUTP, OUTN | 115.8, 112.8 |
+| any switch line to a line of another cell | at most 0.2 |
+
 ## Set-up and use
 
 On a fresh machine with the PDK, ngspice and signoff installed (see Tools), two commands do all the
@@ -89,8 +111,12 @@ make spectrum FS=1G BIN=61 # the coherent bin-61 tone at 1 GS/s and its SFDR
 | `make spectrum FS=1G BIN=61` | a coherent 128-sample tone and its SFDR and supply power (`FS=2G` for the stretch rate, `CORNER=` as above) |
 | `make ramp`, `make glitch` | the 1 GS/s up-down ramp's settling error, and the midscale glitch impulse |
 | `make timing`, `make latch` | block benches on the whole circuit: hold and setup margins at the latch pins, and the latch and driver delay and skew |
+| `make layout` | draws the array (`layout/array.py`) into `build/layout/piadac_array.gds`, which every bench then simulates as its extracted netlist |
+| `make extract` | draws the array, runs `signoff run signoff/array.toml` (DRC, LVS and the array's own full-scale row) and writes the extracted netlist to `build/extracted/piadac_array.spice` |
 | `make test` | the tests of the measurement code |
 | `make signoff` | `signoff run signoff/piadac.toml`, every row at every corner |
+| `python3 python/variants.py crossings` | the runs outside CI at the other crossings of the supply and temperature ranges (`doc/notes/crossings.rst`) |
+| `python3 python/variants.py halved` | every bench at tt with its maximum time step and with half of it |
 
 Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C, the headroom corner) and
 ff_hot (1.32 V, 85 C).
@@ -110,9 +136,11 @@ ff_hot (1.32 V, 85 C).
 ## Tools
 
 The project needs ngspice 45, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with the packages in
-`requirements.txt`, and `signoff`, the sign-off command of the design flow, which judges every row of
-the specification from the project's benches at every corner. `.ci/run` installs the Python and
-Debian packages, runs `make test` and then `signoff run` on each configuration in `signoff/`.
+`requirements.txt` and KLayout's Python module (`klayout.db`, with the PDK's PCell library), and
+`signoff`, the sign-off command of the design flow, which judges every row of the specification
+from the project's benches at every corner and runs DRC, LVS and extraction on the drawn array.
+`.ci/run` installs the Python and Debian packages, runs `make test`, draws the array with
+`make layout`, and then runs `signoff run` on each configuration in `signoff/`.
 
 ## Layout of the repository
 
@@ -121,6 +149,7 @@ Debian packages, runs `make test` and then `signoff run` on each configuration i
 | circuits/ | one block a file: bias, decoder, latch, array, clock, and the top level `piadac.spice` |
 | benches/ | plain ngspice testbenches, whole-circuit and block |
 | python/ | measurement code (SFDR, INL and DNL, settling, glitch, raw files) and the mismatch budget |
-| signoff/ | `piadac.toml`, the copy of the specification's limits, and `pending` |
+| layout/ | the array's drawing script and its plot |
+| signoff/ | `piadac.toml` (the whole circuit), `array.toml` (the drawn array alone), the copy of the specification's limits, and `pending` |
 | doc/ | the design review table, design notes, run times and plots |
-| tests/ | tests of the measurement code, which build their raw-file inputs in code (`tests/conftest.py`) |
+| tests/ | tests of the measurement code, which build their raw-file inputs in code (`tests/conftest.py`), and the planted faults in `tests/faults/` |

@@ -102,7 +102,7 @@ Plan
      - ``tests/test_settling.py`` (a code that passes a closed latch and is back by mid-sample is
        seen); the ramp bench at every corner; the ramp with data launched at the rising edge of CLK
        at ss_hot and ff_hot, outside CI.
-     - done: at the rising edge the ramp reads 0.430 LSB at ss_hot and 0.053 LSB at ff_hot
+     - done: at the rising edge the ramp reads 0.413 LSB at ss_hot and 0.078 LSB at ff_hot
        (``doc/notes/crossings.rst``)
    * - S2
      - The data setup limit had no value, so the front end could meet its flow at 1 GHz and still
@@ -113,7 +113,7 @@ Plan
      - Timing block bench with the launch at 400 ps (row setup_margin); the spectrum at ss_hot
        launched at the limit; flow slack rows.
      - done for the macro: setup margin met at 400 ps at every corner, and the tone at ss_hot
-       launched at 400 ps keeps 42.9 dBc; open for the front end and its flow, not built yet
+       launched at 400 ps keeps 42.8 dBc; open for the front end and its flow, not built yet
 
 First circuits
 --------------
@@ -136,7 +136,8 @@ First circuits
      - A latch core of two clocked inverters: D and DB only drive gates, and the core's own stacks
        flip it when CK rises, so both directions are the same mirrored circuit.
      - sfdr row at every corner; row on_off_skew (2 ps) of the latch block bench at every corner.
-     - done on the schematic (``doc/notes/latch_core.rst``)
+     - done on the extracted array: at most 0.47 ps between on and off crossings at every corner
+       (``doc/notes/latch_core.rst``)
    * - R12
      - Clock insertion was 138 ps at tt and the complement outputs passed three stages, so the
        shortest data path was 40 ps.
@@ -157,20 +158,22 @@ First circuits
      - serious
      - Transients step at 20 ps at most at 1 GS/s and 10 ps at 2 GS/s.
      - One halved-step run of each bench.
-     - open (halved-step runs)
+     - done: halving the step moves SFDR by at most 0.03 dB and settling, INL and DNL by at most
+       0.003 LSB at tt (``doc/run_times.rst``)
    * - R15
      - CK to switch crossing took 283 ps at tt and 450 ps at ss_hot, so at ss_hot a one-LSB step had not
        settled at mid-sample.
      - serious
      - A faster latch core and a single inverting driver, 300 ps budget at every corner.
      - Row latch_delay (300 ps) of the latch block bench at every corner; settle row at every corner.
-     - done on the schematic
+     - done on the extracted array: 161.0, 284.8, 268.2 and 105.6 ps at tt, ss_cold, ss_hot and
+       ff_hot (``doc/notes/switch_lines.rst``)
    * - R16
      - Once the shortest path is lengthened for hold, a wide decoder spread closes the setup window.
      - serious
      - Decoder spread at most 15 ps at tt.
      - Rows decoder_spread (tt) and setup_margin (every corner) of the timing block bench.
-     - open: setup margin met at every corner, so the 400 ps limit stands; the spread is 32.6 ps
+     - open: setup margin met at every corner, so the 400 ps limit stands; the spread is 34.7 ps
        at tt after three recorded attempts (``doc/notes/decoder_timing.rst``, ``signoff/pending``)
    * - R17
      - A seven-unit cell patched only into the schematic array is no longer caught once the extracted
@@ -178,7 +181,9 @@ First circuits
      - serious
      - One patch changes the schematic and the layout script alike; a nominal DNL run catches it.
      - Fault entries in ``signoff/piadac.toml``.
-     - open (faults and layout not built)
+     - done: ``tests/faults/seven_units.patch`` ties one T1 unit off in the schematic array and in
+       ``layout/array.py`` alike, and the row dnl_nominal (one nominal static run at tt) catches it
+       at 1.0 LSB
    * - R18
      - Long staircase levels and 30 samples of everything pushed CI past 27 minutes.
      - minor

@@ -9,9 +9,18 @@ import tomllib
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 
 
-def rows_of(config):
+def load(config):
     with open(config, "rb") as handle:
-        data = tomllib.load(handle)
+        return tomllib.load(handle)
+
+
+def drawn_cells(config):
+    """Blocks that the configuration simulates from their layout."""
+    return [cell["name"] for cell in load(config).get("cell", []) if cell.get("layout")]
+
+
+def rows_of(config):
+    data = load(config)
     rows = []
     includes = data.get("include", [])
     for include in [includes] if isinstance(includes, str) else includes:
@@ -46,10 +55,11 @@ def main(argv):
         values = os.path.join("build", "signoff", name, "spec", "values.csv")
         if not os.path.exists(values):
             raise SystemExit(f"results_table: {values} is missing; run signoff run {config} first")
+        drawn = drawn_cells(config)
         found = {}
         with open(values, newline="") as handle:
             for record in csv.DictReader(handle):
-                where = record["where"].split(",")[0].strip()
+                where = record["where"].split(",")[0].split()[0]
                 found.setdefault(record["row"], []).append((where, float(record["value"]), record["netlist"]))
         for row in rows_of(config):
             entries = found.get(row["name"])
@@ -66,7 +76,10 @@ def main(argv):
                 worst = min(here, key=lambda value: margin(row, value))
                 cells.append(f"{worst:.4g}")
             worst_margin = min(margin(row, value) for _, value, _ in entries)
+            # signoff names a run schematic while any block is; the drawn blocks are extracted
             netlists = sorted({netlist for _, _, netlist in entries})
+            if drawn and netlists == ["schematic"]:
+                netlists = [f"schematic, {', '.join(drawn)} extracted"]
             status = "met" if worst_margin >= 0 else "missed"
             if row.get("stretch"):
                 status += " (stretch)"

@@ -104,13 +104,19 @@ def crossing_jobs():
             job = f"crossing_{corner}_{bench}"
             jobs.append((job, prepare(job, bench, corner, extra_corner=values), bench, corner))
 
+    # the ramp where the cascodes have least room: VDDA low, VDDD high and hot
+    job = "crossing_ss_hot_vddd_high_ramp"
+    jobs.append((job, prepare(job, "ramp", "ss_hot_vddd_high", extra_corner=CROSSINGS["ss_hot_vddd_high"]),
+                 "ramp", "ss_hot_vddd_high"))
+
     # the ramp with codes launched at the rising edge of CLK
     def launch_at_edge(text):
         return sub(text, "alterparam clkon=1\n", "alterparam clkon=1\nalterparam tlaunch=0\n", "ramp.sp")
     for corner in ("ss_hot", "ff_hot"):
         job = f"edge_{corner}_ramp"
+        # the ramp's first code moves to 4 ns; the static staircase before it keeps its 150 ps launch
         post = ("post_ramp.py --fs 1e9 --launch0 4.15e-9 --hold 1.5e-9 --launch 150e-12",
-                "post_ramp.py --fs 1e9 --launch0 4.15e-9 --hold 1.5e-9 --launch 0")
+                "post_ramp.py --fs 1e9 --launch0 4.0e-9 --hold 1.5e-9 --launch 150e-12")
         jobs.append((job, prepare(job, "ramp", corner, edit_bench=launch_at_edge, post=post), "ramp", corner))
 
     # the tone with codes launched at the setup limit

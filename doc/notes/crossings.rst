@@ -8,8 +8,8 @@ drivers, timing for the decoder and clock) at four more corners, the ramp with c
 the rising edge of CLK, and the tone with codes launched at the setup limit. Each run has its own
 copy of the benches, circuits and configuration under ``build/variants``.
 
-The runs used the circuits of commit 912a25f (split decoder stacks, skewed clock chain) with the
-schematic array and its estimated wire loads, the dummy ring already in the schematic.
+The runs used the circuits of commit 48f23f3 with the drawn array extracted, as in every bench of
+CI.
 
 Corners
 -------
@@ -60,61 +60,68 @@ Results
      - ss_hot_vddd_high
      - ss_cold_vddd_low
    * - full scale (1.9 to 2.1 mA)
-     - 2.012
-     - 2.022
-     - 1.996
-     - 1.995
+     - 2.014
+     - 2.016
+     - 1.994
+     - 1.993
    * - INL, nominal (LSB)
-     - 0.003
-     - 0.020
-     - 0.100
-     - 0.005
+     - 0.006
+     - 0.016
+     - 0.123
+     - 0.009
    * - DNL, nominal (LSB)
-     - 0.001
      - 0.004
-     - 0.029
-     - 0.001
+     - 0.004
+     - 0.030
+     - 0.004
+   * - motion at the end of a hold (0.02 LSB)
+     - 0.0002
+     - 0.0003
+     - 0.0104
+     - 0.0008
    * - CK to switch crossing (300 ps)
-     - 93.0
-     - 141.9
-     - 146.3
-     - 256.1
+     - 102.6
+     - 157.9
+     - 163.0
+     - 284.7
    * - on against off crossing (2 ps)
-     - 0.12
-     - 0.28
-     - 0.88
-     - 0.55
+     - 0.03
+     - 0.35
+     - 0.54
+     - 0.47
    * - cell skew (5 ps)
-     - 1.56
-     - 2.72
-     - 2.42
-     - 2.43
+     - 0.30
+     - 0.71
+     - 0.48
+     - 2.16
    * - midscale group skew (2 ps)
-     - 0.20
-     - 0.41
-     - 0.17
-     - 0.77
+     - 0.01
+     - 0.01
+     - 0.11
+     - 0.32
    * - hold margin, launch at the rising edge (0 ps)
-     - 12.7
-     - 18.0
-     - 19.2
-     - 29.7
+     - 10.8
+     - 14.8
+     - 17.2
+     - 27.0
    * - setup margin, launch at 400 ps (0 ps)
-     - 64.2
-     - 47.7
-     - 54.4
-     - 34.9
+     - 59.7
+     - 42.8
+     - 50.9
+     - 40.6
    * - decoder spread (15 ps at tt)
-     - 28.1
-     - 42.0
-     - 39.0
-     - 74.0
+     - 29.7
+     - 44.3
+     - 41.0
+     - 74.9
 
 Every block works at every crossing, and every row holds but the decoder spread, whose budget is
 set at tt and which is open at tt as well (``doc/notes/decoder_timing.rst``). The highest INL is at
 ss_hot with VDDD high and VDDA low: the switch gates at 1.32 V lift the common source node of each
-unit, which leaves the cascode less headroom at the lowest output voltage, and the error grows
-toward full scale. At 0.10 LSB nominal it leaves ample room under the 0.5 LSB rows.
+unit, which leaves the cascode less room at the lowest output voltage, and the error grows toward
+full scale. At 0.12 LSB nominal it leaves ample room under the 0.5 LSB rows. Since the settling of
+the ramp at ss_hot is set by the same room (``doc/notes/cascode_room.rst``), the ramp was run at
+this crossing as well.
 
 Ramp and tone at the edges of the data window
 ---------------------------------------------
@@ -128,17 +135,33 @@ Ramp and tone at the edges of the data window
      - Limit
    * - ramp, codes launched at the rising edge of CLK
      - ss_hot
-     - settle error 0.430 LSB
+     - settle error 0.413 LSB
      - 0.5 LSB
    * - ramp, codes launched at the rising edge of CLK
      - ff_hot
-     - settle error 0.053 LSB
+     - settle error 0.078 LSB
+     - 0.5 LSB
+   * - ramp, bench launch at 150 ps
+     - ss_hot_vddd_high
+     - settle error 0.551 LSB (missed)
      - 0.5 LSB
    * - tone at bin 61, codes launched 400 ps after the rising edge
      - ss_hot
-     - SFDR 42.89 dBc
+     - SFDR 42.78 dBc
      - 36 dBc
 
-With the launch at the rising edge the ramp stays within the settle row at both corners, so no
-code passes a closed latch early, and the tone launched at the setup limit keeps 6.9 dB over the
-sfdr row at the headroom corner.
+With the launch at the rising edge the ramp stays within the settle row at both corners (0.410
+and 0.081 LSB with the bench's 150 ps launch in CI), so no code passes a closed latch early, and
+the tone launched at the setup limit keeps 6.8 dB over the sfdr row at the headroom corner.
+
+Missed: the ramp at ss_hot with VDDD high
+-----------------------------------------
+
+With VDDA at 1.08 V and VDDD at 1.32 V at ss and 85 C the ramp reads 0.551 LSB, against the
+0.5 LSB settle row. The worst code is 7 on the falling ramp, the 8-to-7 step where T4 turns off
+and B2, B1 and B0 turn on while OUTN sits at its lowest. The VBC change that mended ss_hot
+(``doc/notes/cascode_room.rst``) works the other way here: with the VBC diode at 2.5, 3 and 4 um
+(scratch copies of the run with the diode edited, not kept) the same run reads 0.649, 0.707 and 0.744 LSB. With the switch gates at 1.32 V the cascodes have
+room to spare, and a lower VBC pushes the source devices toward triode instead. A VBC that
+tracks VDDD, or switch drivers whose high level does not follow VDDD, would serve both cases;
+neither is built, and the case stands in ``signoff/pending`` (crossing_vddd_high_settle).

@@ -61,6 +61,14 @@ peaks at 0.67 V of 1.08 V at 2 GS/s, against 0.78 V with the chosen skew and 0.8
 balanced chain (a scratch deck of the clock chain and the ten latches, ss transistors at 85 C and
 1.08 V), so the chosen skew is the milder one.
 
+On the drawn array
+------------------
+
+The latch was later resized to the drawn switch lines (``doc/notes/switch_lines.rst``), which
+loads the latch pins and the clock tree more. In ``signoff run`` of commit 48f23f3 the spread is
+34.7 ps at tt, the hold margin is 20.7, 27.0, 28.9 and 7.0 ps and the setup margin at 400 ps is
+57.6, 40.6, 44.3 and 50.6 ps at tt, ss_cold, ss_hot and ff_hot.
+
 Attempts on the spread
 ----------------------
 

@@ -36,8 +36,9 @@ These loads are still four times the estimate, so the latch was resized to them:
 stacks doubled and its NMOS stacks and local clock inverter grew by half, the drivers grew from
 n3/p9 um to n5/p10 um (pull-up twice the pull-down instead of three times, which speeds the falling
 switch gate that sets the crossing), and the binary drivers were trimmed in the latch bench at tt
-to 6.15, 4.7 and 2.7 um, the 4-unit driver now being the largest. In ``signoff sim`` of the latch
-bench CK to the crossing is then 161.0 ps at tt and at most 284.7 ps at ss_cold, and the cell skew
-is 0.37 ps at tt. A driver of two inverters was slower (205 ps at tt), since its first stage adds
+to 6.15, 4.7 and 2.7 um, the 4-unit driver now being the largest. In ``signoff run`` of commit
+48f23f3 CK to the crossing is 161.0, 284.8, 268.2 and 105.6 ps at tt, ss_cold, ss_hot and ff_hot,
+and the cell skew is at most 2.07 ps. The larger drivers raise the power at tt from 5.26 mW to
+7.24 mW, within the 8 mW row. A driver of two inverters was slower (205 ps at tt), since its first stage adds
 more than it takes from the core, and a core scaled up as a whole loaded the clock tree and the
 decoder for little gain.

@@ -36,37 +36,65 @@ MOS, rsil and cap_cmim.
 
 ## Results
 
-All figures below are schematic figures (transistors with the schematic array and estimated wire
-loads; the array is not drawn yet), from one `signoff run signoff/piadac.toml` of this revision at the
-four corners, 30 fixed-seed mismatch samples for INL and DNL. Margins are against the
-specification's limits, or against the project's own rows where marked.
+The figures below come from one `signoff run signoff/piadac.toml` of commit 48f23f3 at the four
+corners, with 30 fixed-seed mismatch samples at tt for INL, DNL and the settled-hold check. Every
+bench simulates the transistors of every block, the drawn array as its extracted netlist
+(capacitance only, `make layout`) and the other blocks from their schematics with estimated wire
+loads, so every figure is tagged "schematic, piadac_array extracted". The table is printed by
+`python3 python/results_table.py signoff/piadac.toml` from that run. Margins are against the
+specification's limits, or against the project's own rows (from latch_delay down).
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Worst margin | Status |
-|---|---|---|---|---|---|---|---|
-| INL, mean + 3 sigma of 30 samples (LSB) | at most 0.5 | 0.095 | | | | 0.405 | met (schematic) |
-| DNL, mean + 3 sigma of 30 samples (LSB) | at most 0.5 | 0.141 | | | | 0.359 | met (schematic) |
-| SFDR, bin 61, 1 GS/s (dBc) | at least 36 | 43.05 | 43.11 | 42.89 | 43.07 | 6.89 | met (schematic) |
-| full-scale current (mA) | 1.9 to 2.1 | 2.006 | 1.994 | 1.981 | 2.036 | 0.064 | met |
-| settling of the up-down ramp (LSB) | at most 0.5 | 0.081 | 0.130 | 0.464 | 0.056 | 0.036 | met |
-| power, bin-61 tone (mW) | at most 8 | 5.26 | | | | 2.74 | met |
-| model SFDR against transistors (dB) | at most 3 | | | | | | model not built |
-| SFDR at 2 GS/s, stretch (dBc) | at least 36 | 42.72 | 18.97 | 28.85 | 42.76 | -17.03 | missed at the slow corners |
-| midscale glitch, stretch (pV s) | at most 0.5 | 0.028 | 0.016 | 0.009 | 0.087 | 0.413 | met |
-| own: CK to switch crossing (ps) | at most 300 | 143.8 | 248.1 | 236.8 | 96.7 | 51.9 | met |
-| own: on against off crossing (ps) | at most 2 | 0.31 | 0.69 | 0.63 | 0.13 | 1.31 | met |
-| own: cell skew (ps) | at most 5 | 1.79 | 1.72 | 2.10 | 2.05 | 2.90 | met |
-| own: midscale group skew (ps) | at most 2 | 0.10 | 0.47 | 0.12 | 0.31 | 1.53 | met |
-| own: hold margin, launch at the rising edge (ps) | at least 0 | -1.3 | 16.9 | 8.7 | -11.2 | -11.2 | missed |
-| own: setup margin, launch at 400 ps (ps) | at least 0 | 21.4 | -14.8 | -14.1 | 36.0 | -14.8 | missed |
-| own: decoder spread (ps) | at most 15 | 53.4 | | | | -38.4 | missed |
+| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Worst margin | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| inl | at most 0.5 | LSB | 0.1162 |  |  |  | 0.3838 | schematic, piadac_array extracted | met |
+| dnl | at most 0.5 | LSB | 0.1349 |  |  |  | 0.3651 | schematic, piadac_array extracted | met |
+| sfdr | at least 36 | dBc | 42.94 | 43.01 | 42.8 | 42.98 | 6.798 | schematic, piadac_array extracted | met |
+| fullscale | 1.9 to 2.1 | mA | 2.006 | 1.989 | 1.983 | 2.026 | 0.07414 | schematic, piadac_array extracted | met |
+| settle_tt | at most 0.5 | LSB | 0.1068 |  |  |  | 0.3932 | schematic, piadac_array extracted | met |
+| settle | at most 0.5 | LSB | 0.1068 | 0.1463 | 0.41 | 0.0808 | 0.09 | schematic, piadac_array extracted | met |
+| power | at most 8 | mW | 7.237 |  |  |  | 0.7629 | schematic, piadac_array extracted | met |
+| model_agreement | at most 3 | dB | | | | | | | not measured |
+| sfdr_2g | at least 36 | dBc | 42.57 | 27.37 | -30.62 | 42.45 | -66.62 | schematic, piadac_array extracted | missed (stretch) |
+| glitch | at most 0.5 | pV*s | 0.07069 | 0.1455 | 0.1589 | 0.01101 | 0.3411 | schematic, piadac_array extracted | met (stretch) |
+| logic_bench | at most 0 | count | | | | | | | not measured |
+| logic_reset | at most 0 | count | | | | | | | not measured |
+| flow_violations | at most 0 | count | | | | | | | not measured |
+| flow_slack_slow | at least 0 | ns | | | | | | | not measured |
+| flow_slack_fast | at least 0 | ns | | | | | | | not measured |
+| latch_delay | at most 300 | ps | 161 | 284.8 | 268.2 | 105.6 | 15.23 | schematic, piadac_array extracted | met |
+| on_off_skew | at most 2 | ps | 0.2257 | 0.4723 | 0.304 | 0.3111 | 1.528 | schematic, piadac_array extracted | met |
+| cell_skew | at most 5 | ps | 0.3734 | 2.067 | 1.095 | 0.6258 | 2.933 | schematic, piadac_array extracted | met |
+| group_skew | at most 2 | ps | 0.08108 | 0.283 | 0.2219 | 0.01439 | 1.717 | schematic, piadac_array extracted | met |
+| hold_margin | at least 0 | ps | 20.75 | 27.01 | 28.93 | 6.999 | 6.999 | schematic, piadac_array extracted | met |
+| setup_margin | at least 0 | ps | 57.62 | 40.59 | 44.3 | 50.63 | 40.59 | schematic, piadac_array extracted | met |
+| decoder_spread | at most 15 | ps | 34.66 |  |  |  | -19.66 | schematic, piadac_array extracted | missed |
+| dnl_nominal | at most 0.5 | LSB | 0.003719 |  |  |  | 0.4963 | schematic, piadac_array extracted | met |
+| hold_motion | at most 0.02 | LSB | 0.0002359 | 0.0009718 | 0.007151 | 0.0001881 | 0.01285 | schematic, piadac_array extracted | met |
+| hold_motion_samples | at most 0.02 | LSB | 0.0002588 |  |  |  | 0.01974 | schematic, piadac_array extracted | met |
 
-The settle_tt row (the ramp at tt alone) reads the same 0.081 LSB as the settle row at tt. The
-missed rows, the stretch SFDR at 2 GS/s and the parts not built yet are listed with their reasons in
-[signoff/pending](signoff/pending) and in the design review table
-([doc/design_review.rst](doc/design_review.rst)). At 2 GS/s a code launched 150 ps after the rising
-edge reaches the latches after they open at the slow corners, which the setup margin at 1 GS/s
-already shows; the decoder's spread is the cause of all three timing misses
-([doc/notes/decoder_timing.rst](doc/notes/decoder_timing.rst)).
+The array's own row, on its extracted netlist alone, is in `signoff/array.toml` (full-scale current
+with every cell on and both outputs held at 0.8 V), with DRC and LVS.
+
+Every row of the specification that is built is met at every corner it names. The decoder spread
+(the project's own row, 34.7 ps at tt against 15 ps) is missed after three recorded attempts, and
+stands in [signoff/pending](signoff/pending) with the reasons
+([doc/notes/decoder_timing.rst](doc/notes/decoder_timing.rst)); the hold and setup margins that the
+spread budget protects are met at every corner with the setup limit of 400 ps. Power is 7.24 mW at
+tt, within the 8 mW row but above the plan's 4.6 mW budget, because the latch drivers and cores
+were sized for the drawn switch lines ([doc/notes/switch_lines.rst](doc/notes/switch_lines.rst)).
+
+The stretch SFDR at 2 GS/s is missed at the slow corners (27.4 dBc at ss_cold, -30.6 dBc at
+ss_hot). At 2 GS/s the latch clock's high phase is a runt pulse at the slow corners, because the
+clock chain is skewed toward its closing edge to hold the 1 GS/s margins, and a code launched
+150 ps after the rising edge arrives late there as well. A stretch row gates nothing, and signoff
+does not take one in its pending list, so it is written here.
+
+Outside CI, each block's shortest bench ran at the other crossings of the supply and temperature
+ranges, the ramp ran with codes launched at the rising edge of CLK, and the tone with codes
+launched at the 400 ps setup limit ([doc/notes/crossings.rst](doc/notes/crossings.rst)). Every
+row held there but the decoder spread and, at ss with VDDA at 1.08 V and VDDD at 1.32 V, the ramp's
+settling, which reads 0.551 LSB against 0.5 LSB and is listed in [signoff/pending](signoff/pending). Halving the maximum time step moves no
+figure by more than 0.03 dB or 0.003 LSB ([doc/run_times.rst](doc/run_times.rst)).
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. Until then the rows that are
 not met stand in [signoff/pending](signoff/pending) with their reasons, and `signoff run` ends with

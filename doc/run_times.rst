@@ -49,7 +49,9 @@ The extracted array roughly doubled every run against the schematic array (the r
 tt before). The longest run of spectrum length is the ramp at 378 s at tt, against the 8-minute
 budget. A whole ``signoff run signoff/piadac.toml`` of commit 48f23f3 (every bench at the four
 corners, the static bench's 30 mismatch samples at tt, and the two faults) took 24 minutes on eight
-cores, with the runs above sharing the machine. The first circuits took 12 minutes 10 s of one core
+cores, with the runs above sharing the machine. The whole ``.ci/run`` on a clean clone of commit b740be5 with an empty HOME (tests, the layout, both
+configurations and the three faults) took 16 minutes 54 s on eight cores and 122 CPU-minutes, with
+nothing else running. The first circuits took 12 minutes 10 s of one core
 for the bin-61 tone at ss_hot at ``reltol=1e-4`` (``doc/notes/run_time.rst``).
 
 Halved step

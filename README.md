@@ -73,7 +73,12 @@ specification's limits, or against the project's own rows (from latch_delay down
 | hold_motion_samples | at most 0.02 | LSB | 0.0002588 |  |  |  | 0.01974 | schematic, piadac_array extracted | met |
 
 The array's own row, on its extracted netlist alone, is in `signoff/array.toml` (full-scale current
-with every cell on and both outputs held at 0.8 V), with DRC and LVS.
+with every cell on and both outputs held at 0.8 V), with DRC (no errors) and LVS (match), from
+`.ci/run` on a clean clone of commit b740be5, where the table above came out unchanged:
+
+| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Worst margin | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| array_fullscale | 1.9 to 2.1 | mA | 2.007 | 1.991 | 1.994 | 2.026 | 0.07393 | extracted | met |
 
 Every row of the specification that is built is met at every corner it names. The decoder spread
 (the project's own row, 34.7 ps at tt against 15 ps) is missed after three recorded attempts, and

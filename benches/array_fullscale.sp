@@ -19,7 +19,8 @@ voutn outn 0 0.8
 .control
 set num_threads=1
 op
-let fullscale_ma = -(i(voutp) + i(voutn))*1e3
+* OUTP alone, so that an array whose outputs are swapped or shorted does not pass
+let fullscale_ma = -i(voutp)*1e3
 print fullscale_ma
 .endc
 .end

@@ -1,11 +1,12 @@
 .subckt piadac_decoder_input A Y VDDD VSS
-* drives the buffer only
+* drives the buffer only. this and every size below up to the output inverter came from a
+* search, one size at a time, for the least spread at tt (doc/notes/decoder_timing.rst)
 xn Y A VSS VSS sg13_lv_nmos w=3.4u l=0.13u as=1.156p ad=1.156p ps=7.48u pd=7.48u
 xp Y A VDDD VDDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 .ends piadac_decoder_input
 
 .subckt piadac_decoder_buffer A Y VDDD VSS
-* four nand and two nor inputs (about 80 um of gate) and the line
+* four nand and two nor inputs (72 um of gate) and the line
 xn Y A VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xp Y A VDDD VDDD sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 .ends piadac_decoder_buffer
@@ -37,6 +38,7 @@ xpb Y B VDDD VDDD sg13_lv_pmos w=4.25u l=0.13u as=1.445p ad=1.445p ps=9.18u pd=9
 .ends piadac_decoder_nand
 
 .subckt piadac_decoder_nor A B Y VDDD VSS
+* one nmos for each input, sized by the same search
 xna Y A VSS VSS sg13_lv_nmos w=3.4u l=0.13u as=1.156p ad=1.156p ps=7.48u pd=7.48u
 xnb Y B VSS VSS sg13_lv_nmos w=3.4u l=0.13u as=1.156p ad=1.156p ps=7.48u pd=7.48u
 * split pmos stack, as in the nand
@@ -47,7 +49,8 @@ xpa2 m2 A VDDD VDDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.
 .ends piadac_decoder_nor
 
 .subckt piadac_decoder_output A Y VDDD VSS
-* one latch input and 4 fF of line
+* one latch input (4.5 um nmos and 8 um pmos of clocked stack) and 4 fF of line; the nmos is
+* a little narrower than half the pmos, which the spread search preferred
 xn Y A VSS VSS sg13_lv_nmos w=1.44u l=0.13u as=0.4896p ad=0.4896p ps=3.56u pd=3.56u
 xp Y A VDDD VDDD sg13_lv_pmos w=3.2u l=0.13u as=1.088p ad=1.088p ps=7.08u pd=7.08u
 .ends piadac_decoder_output

@@ -9,6 +9,9 @@ xckbp ckb CK VDDD VDDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=
 * turning off flip the same mirrored circuit from the same CK edge, whatever drives D and DB.
 * the pmos stacks are wide because the rising core output starts the falling switch gate, the
 * slower edge into the drawn switch lines (41 fF of line and eight gates for 8 units).
+* the nmos stacks and the local clock inverter grew by half with them. with the drivers below this
+* took CK to the crossing at tt from about 183 ps to 161 ps; doubling the whole core loaded the
+* clock tree and the decoder outputs and gained nothing more.
 xnqb QB CK nqb VSS sg13_lv_nmos w=4.5u l=0.13u as=1.53p ad=1.53p ps=9.68u pd=9.68u
 xnqbd nqb D VSS VSS sg13_lv_nmos w=4.5u l=0.13u as=1.53p ad=1.53p ps=9.68u pd=9.68u
 xpqb QB ckb pqb VDDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u

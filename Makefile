@@ -12,7 +12,7 @@ hertz_1G := 1e9
 hertz_2G := 2e9
 fs_hertz = $(or $(hertz_$(FS)),$(error FS must be 1G or 2G))
 
-.PHONY: all setup test budget static spectrum ramp glitch timing latch signoff clean layout extract
+.PHONY: all setup test budget static spectrum ramp glitch timing latch signoff clean layout extract datasheet
 
 all: test
 
@@ -63,3 +63,41 @@ layout:
 extract: layout
 	signoff run signoff/array.toml
 	signoff extract signoff/array.toml piadac_array
+
+# the datasheet quotes the last signoff runs; a fresh clone makes them first
+build/signoff/piadac/report.json: | layout
+	signoff run $(CONFIG)
+
+build/signoff/array/report.json: | layout
+	signoff run signoff/array.toml
+
+datasheet: build/signoff/piadac/report.json build/signoff/array/report.json
+	$(PYTHON) python/datasheet.py
+
+# long spectra and mismatch yield on the model, from the parameters of the weights bench at tt
+# (PARAMS=ideal for the ideal model, or a parameter file of its own)
+TT_PARAMS := build/signoff/piadac.sim.weights/spec/weights/tt/model_params.txt
+PARAMS ?= $(TT_PARAMS)
+.PHONY: longspec
+longspec: $(if $(filter ideal,$(PARAMS)),,$(PARAMS))
+	$(PYTHON) python/longspec.py --plots doc $(if $(filter ideal,$(PARAMS)),,--params $(PARAMS))
+
+$(TT_PARAMS): | layout
+	signoff sim $(CONFIG) weights --corner tt
+
+.PHONY: logic flow
+
+# front end: its Icarus bench with the model, and the stock OpenROAD flow
+logic:
+	$(PYTHON) python/logic_bench.py
+
+flow:
+	$(PYTHON) python/flow_bench.py
+
+# the real-number model from block runs at the corner: its tone against the transistors', or its weights alone
+.PHONY: model weights
+model weights: layout
+	@set -e; for corner in $(call corners,$(CORNER)); do \
+	    echo "== $@ at $$corner"; \
+	    signoff sim $(CONFIG) $@ --corner $$corner; \
+	done

@@ -1,4 +1,6 @@
 * coherent tone: code = round(31.5 + 31.5 sin(2 pi tone n / 128)), 8 periods to settle, 128 to measure
+* the short pi rounds the two zero crossings of the measured record to 32 and 31, which keeps it odd-symmetric;
+* rounding both to 32 would add an even-order spur of its own
 .func code_at(n) {floor(31.5 + 31.5*sin(2*3.14159265358979*tone*n/128) + 0.5)}
 .include harness.inc
 

@@ -80,7 +80,7 @@ Plan
      - minor
      - Every run of spectrum length takes at most 8 minutes of one core at its slowest corner.
      - CPU time of every bench at tt and ss_hot, recorded in ``doc/run_times.rst``.
-     - done for the circuit benches; the model bench is not built
+     - done: the model bench, the longest run, takes 251 s of CPU at tt and 241 s at ss_hot
    * - R9
      - The width (4 nm) and length (2 nm) terms of the PDK's mismatch model do not shrink with area,
        and raise sigma(I)/I at narrow widths.
@@ -93,7 +93,9 @@ Plan
      - minor
      - The model's output is resampled and measured exactly as the transistors'.
      - model_agreement row and a model test that ideal parameters give 43.2 dBc.
-     - open (model not built)
+     - done: ``tests/test_model.py`` holds the ideal zero-order hold to 43.2 dBc resampled at 32
+       points a period and to 46.4 dBc sampled once a period, each within 0.1 dB; model_agreement
+       is 0.015 dB at tt and 0.13 dB at ss_hot (outside CI)
    * - S1
      - The ramp bench sampled the output as the latches close, so a cell that races through a closed
        latch and is back before the sample passes unseen.
@@ -112,8 +114,10 @@ Plan
        by the timing bench; the front end's flow constrains its outputs to that window.
      - Timing block bench with the launch at 400 ps (row setup_margin); the spectrum at ss_hot
        launched at the limit; flow slack rows.
-     - done for the macro: setup margin met at 400 ps at every corner, and the tone at ss_hot
-       launched at 400 ps keeps 42.8 dBc; open for the front end and its flow, not built yet
+     - open: the macro meets its setup margin at 400 ps at every corner, and the tone at ss_hot
+       launched at 400 ps keeps 42.8 dBc. The front end's flow constrains its outputs to that
+       window and misses it by 0.069 ns at the kit's slow Liberty corner (125 C) after four
+       recorded attempts (``doc/notes/frontend_timing.rst``, ``signoff/pending``)
 
 First circuits
 --------------
@@ -183,7 +187,8 @@ First circuits
      - Fault entries in ``signoff/piadac.toml``.
      - done: ``tests/faults/seven_units.patch`` ties one T1 unit off in the schematic array and in
        ``layout/array.py`` alike, and the row dnl_nominal (one nominal static run at tt) catches it
-       at 1.0 LSB
+       at 1.0 LSB. The same patch is a second fault entry on the row model_weights, where the
+       model's weight for that cell moves by 0.887 LSB
    * - R18
      - Long staircase levels and 30 samples of everything pushed CI past 27 minutes.
      - minor
@@ -191,3 +196,12 @@ First circuits
        every bench at ``reltol=1e-3``.
      - CI time in ``doc/run_times.rst``.
      - done
+   * - R19
+     - The model's block runs measure an output time constant of 86.5 ps at tt and 126 ps at ss_hot
+       on the extracted array, against the plan's 60 ps, because the drawn output tree alone has
+       115.8 fF of wiring.
+     - minor
+     - None in this release. Every row that the pole bears on is met, and the model takes the
+       measured time constants.
+     - settle row at every corner; ``doc/notes/output_pole.rst``.
+     - not fixed, rows met: the settling error at ss_hot is 0.41 LSB against 0.5 LSB

@@ -44,6 +44,26 @@ are somewhat high.
      - two runs of 19.5 ns
      - 80
      - 72
+   * - weights
+     - model block runs (20 operating points, two AC runs, 11.5 ns whole circuit), model in Icarus
+     - 29
+     -
+   * - model
+     - the block runs above, the model's tone, and 136 periods at 1 GS/s on the transistors
+     - 251
+     - 241
+   * - logic
+     - the front end and the model in Icarus, no corners
+     - 12
+     -
+   * - flow
+     - the front end through the stock OpenROAD flow, no corners
+     - 57
+     -
+
+The model benches' times were taken with ``/usr/bin/time -v`` around ``signoff sim``, the
+logic and flow times from single runs of their commands. Only the model bench was timed at
+ss_hot, outside CI.
 
 The extracted array roughly doubled every run against the schematic array (the ramp took 192 s at
 tt before). The longest run of spectrum length is the ramp at 378 s at tt, against the 8-minute

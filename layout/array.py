@@ -364,4 +364,7 @@ for name, leaf, offset in (("OUTP", LEAF_P, -0.6), ("OUTN", LEAF_N, 0.6)):
     label(top, "metal4", name, VBC_SPINE[1] + 0.3, y)
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-layout.write(OUTPUT)
+# no time stamps, so that the same drawing gives the same file
+options = db.SaveLayoutOptions()
+options.gds2_write_timestamps = False
+layout.write(OUTPUT, options)

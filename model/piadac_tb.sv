@@ -1,0 +1,108 @@
+`timescale 1ps/1fs
+
+module piadac_tb;
+
+  // the transistor spectrum bench's record, 8 periods to settle and 128 to measure
+  localparam int PERIODS = 136;
+  localparam int POINTS = 64;
+  localparam real LAUNCH = 150.0;
+
+  logic clk = 1'b0;
+  logic [5:0] d;
+  real outp, outn;
+
+  piadac_model #(.REFRESH_STEP(0.0)) dut (.clk(clk), .d(d), .outp(outp), .outn(outn));
+
+  string mode, path;
+  int file, tone_bin;
+  real fs, period, hold;
+
+  // the transistor bench's expression and constant, so that both round every code alike
+  function automatic logic [5:0] tone_code(input int n);
+    return $rtoi($floor(31.5 + 31.5 * $sin(2 * 3.14159265358979 * tone_bin * n / 128.0) + 0.5));
+  endfunction
+
+  task automatic wait_until(input real time_ps);
+    if (time_ps > $realtime) #(time_ps - $realtime);
+  endtask
+
+  // the model's ports, refreshed to this instant
+  task automatic record(input real stamp);
+    dut.refresh;
+    $fdisplay(file, "%.17g %.17g %.17g", stamp, dut.outp, dut.outn);
+  endtask
+
+  task automatic run_tone;
+    d = tone_code(-1);
+    fork
+      for (int n = 0; n < PERIODS; n++) begin
+        wait_until(n * period);
+        clk = 1'b1;
+        wait_until((n + 0.5) * period);
+        clk = 1'b0;
+      end
+      for (int n = 0; n < PERIODS; n++) begin
+        wait_until(n * period + LAUNCH);
+        d = tone_code(n);
+      end
+      for (int j = 0; j <= PERIODS * POINTS; j++) begin
+        wait_until(j * period / POINTS);
+        record(j * (period * 1e-12) / POINTS);
+      end
+    join
+  endtask
+
+  // code n launched a quarter hold after the rising edge, captured at the falling edge and read
+  // an eighth of a hold after the next rising edge
+  task automatic run_static;
+    real slowest, slowest_tau;
+    slowest = 0.0;
+    for (int k = 1; k <= 10; k++) begin
+      if (dut.on_delay[k] > slowest) slowest = dut.on_delay[k];
+      if (dut.off_delay[k] > slowest) slowest = dut.off_delay[k];
+    end
+    slowest_tau = dut.tau_p > dut.tau_n ? dut.tau_p : dut.tau_n;
+    hold = 2.0 * (slowest + 40.0 * slowest_tau);
+
+    d = 6'd0;
+    fork
+      for (int n = 0; n <= 64; n++) begin
+        wait_until(n * hold);
+        clk = 1'b1;
+        wait_until((n + 0.5) * hold);
+        clk = 1'b0;
+      end
+      for (int n = 0; n < 64; n++) begin
+        wait_until(n * hold + hold / 4);
+        d = n;
+        wait_until((n + 1.125) * hold);
+        record(n);
+      end
+    join
+  endtask
+
+  initial begin
+    if (!$value$plusargs("mode=%s", mode)) $fatal(1, "piadac_tb: no +mode=tone or +mode=static");
+    if (!$value$plusargs("out=%s", path)) $fatal(1, "piadac_tb: no +out=FILE");
+    file = $fopen(path, "w");
+    if (file == 0) $fatal(1, "piadac_tb: cannot write '%s'", path);
+    wait (dut.ready);
+
+    if (mode == "tone") begin
+      if (!$value$plusargs("fs=%f", fs) || !(fs > 0.0)) $fatal(1, "piadac_tb: tone needs +fs=HZ above 0");
+      if (!$value$plusargs("bin=%d", tone_bin) || tone_bin < 1 || tone_bin > 64)
+        $fatal(1, "piadac_tb: tone needs +bin=N from 1 to 64");
+      period = 1e12 / fs;
+      run_tone;
+    end else if (mode == "static") begin
+      run_static;
+    end else begin
+      $fatal(1, "piadac_tb: unknown mode '%s'", mode);
+    end
+
+    $fdisplay(file, "end");
+    $fclose(file);
+    $finish;
+  end
+
+endmodule

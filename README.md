@@ -36,74 +36,76 @@ MOS, rsil and cap_cmim.
 
 ## Results
 
-The figures below come from one `signoff run signoff/piadac.toml` of commit 48f23f3 at the four
-corners, with 30 fixed-seed mismatch samples at tt for INL, DNL and the settled-hold check. Every
-bench simulates the transistors of every block, the drawn array as its extracted netlist
-(capacitance only, `make layout`) and the other blocks from their schematics with estimated wire
-loads, so every figure is tagged "schematic, piadac_array extracted". The table is printed by
-`python3 python/results_table.py signoff/piadac.toml` from that run. Margins are against the
-specification's limits, or against the project's own rows (from latch_delay down).
+The table is the datasheet's ([doc/datasheet.rst](doc/datasheet.rst)), written by `make datasheet`
+from the last `signoff run` of both configurations, which it names. Every bench simulates the
+transistors of every block, with the drawn array as its extracted netlist (capacitance only) and the
+other blocks from their schematics with estimated wire loads: the source "extracted". INL and DNL
+are the mean plus three sigma of 30 fixed-seed mismatch samples at tt. model_agreement compares the
+real-number model with the transistors, the logic rows come from the front end's Icarus bench, and
+the flow rows from the front end after the stock OpenROAD flow. Rows from latch_delay down, and
+array_fullscale, are the project's own.
 
-| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Worst margin | Netlist | Status |
-|---|---|---|---|---|---|---|---|---|---|
-| inl | at most 0.5 | LSB | 0.1162 |  |  |  | 0.3838 | schematic, piadac_array extracted | met |
-| dnl | at most 0.5 | LSB | 0.1349 |  |  |  | 0.3651 | schematic, piadac_array extracted | met |
-| sfdr | at least 36 | dBc | 42.94 | 43.01 | 42.8 | 42.98 | 6.798 | schematic, piadac_array extracted | met |
-| fullscale | 1.9 to 2.1 | mA | 2.006 | 1.989 | 1.983 | 2.026 | 0.07414 | schematic, piadac_array extracted | met |
-| settle_tt | at most 0.5 | LSB | 0.1068 |  |  |  | 0.3932 | schematic, piadac_array extracted | met |
-| settle | at most 0.5 | LSB | 0.1068 | 0.1463 | 0.41 | 0.0808 | 0.09 | schematic, piadac_array extracted | met |
-| power | at most 8 | mW | 7.237 |  |  |  | 0.7629 | schematic, piadac_array extracted | met |
-| model_agreement | at most 3 | dB | | | | | | | not measured |
-| sfdr_2g | at least 36 | dBc | 42.57 | 27.37 | -30.62 | 42.45 | -66.62 | schematic, piadac_array extracted | missed (stretch) |
-| glitch | at most 0.5 | pV*s | 0.07069 | 0.1455 | 0.1589 | 0.01101 | 0.3411 | schematic, piadac_array extracted | met (stretch) |
-| logic_bench | at most 0 | count | | | | | | | not measured |
-| logic_reset | at most 0 | count | | | | | | | not measured |
-| flow_violations | at most 0 | count | | | | | | | not measured |
-| flow_slack_slow | at least 0 | ns | | | | | | | not measured |
-| flow_slack_fast | at least 0 | ns | | | | | | | not measured |
-| latch_delay | at most 300 | ps | 161 | 284.8 | 268.2 | 105.6 | 15.23 | schematic, piadac_array extracted | met |
-| on_off_skew | at most 2 | ps | 0.2257 | 0.4723 | 0.304 | 0.3111 | 1.528 | schematic, piadac_array extracted | met |
-| cell_skew | at most 5 | ps | 0.3734 | 2.067 | 1.095 | 0.6258 | 2.933 | schematic, piadac_array extracted | met |
-| group_skew | at most 2 | ps | 0.08108 | 0.283 | 0.2219 | 0.01439 | 1.717 | schematic, piadac_array extracted | met |
-| hold_margin | at least 0 | ps | 20.75 | 27.01 | 28.93 | 6.999 | 6.999 | schematic, piadac_array extracted | met |
-| setup_margin | at least 0 | ps | 57.62 | 40.59 | 44.3 | 50.63 | 40.59 | schematic, piadac_array extracted | met |
-| decoder_spread | at most 15 | ps | 34.66 |  |  |  | -19.66 | schematic, piadac_array extracted | missed |
-| dnl_nominal | at most 0.5 | LSB | 0.003719 |  |  |  | 0.4963 | schematic, piadac_array extracted | met |
-| hold_motion | at most 0.02 | LSB | 0.0002359 | 0.0009718 | 0.007151 | 0.0001881 | 0.01285 | schematic, piadac_array extracted | met |
-| hold_motion_samples | at most 0.02 | LSB | 0.0002588 |  |  |  | 0.01974 | schematic, piadac_array extracted | met |
+<!-- results: written by python/datasheet.py -->
+<!-- end of results -->
 
-The array's own row, on its extracted netlist alone, is in `signoff/array.toml` (full-scale current
-with every cell on and both outputs held at 0.8 V), with DRC (no errors) and LVS (match), from
-`.ci/run` on a clean clone of commit b740be5, where the table above came out unchanged:
+Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. Until then the items that are
+not met or not built stand in [signoff/pending](signoff/pending) with their reasons, and
+`signoff run` ends with `SIGNOFF OPEN`. They are:
 
-| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Worst margin | Netlist | Status |
-|---|---|---|---|---|---|---|---|---|---|
-| array_fullscale | 1.9 to 2.1 | mA | 2.007 | 1.991 | 1.994 | 2.026 | 0.07393 | extracted | met |
+- decoder_spread, the project's own row, missed after three recorded attempts
+  ([doc/notes/decoder_timing.rst](doc/notes/decoder_timing.rst)). The hold and setup margins that
+  the spread budget protects are met at every corner with the setup limit of 400 ps.
+- flow_slack_slow, the front end's slack at the kit's slow corner
+  ([doc/notes/frontend_timing.rst](doc/notes/frontend_timing.rst)).
+- The ramp's settling at ss with VDDA at 1.08 V and VDDD at 1.32 V, a crossing run outside CI
+  ([doc/notes/crossings.rst](doc/notes/crossings.rst)).
 
-Every row of the specification that is built is met at every corner it names. The decoder spread
-(the project's own row, 34.7 ps at tt against 15 ps) is missed after three recorded attempts, and
-stands in [signoff/pending](signoff/pending) with the reasons
-([doc/notes/decoder_timing.rst](doc/notes/decoder_timing.rst)); the hold and setup margins that the
-spread budget protects are met at every corner with the setup limit of 400 ps. Power is 7.24 mW at
-tt, within the 8 mW row but above the plan's 4.6 mW budget, because the latch drivers and cores
-were sized for the drawn switch lines ([doc/notes/switch_lines.rst](doc/notes/switch_lines.rst)).
-
-The stretch SFDR at 2 GS/s is missed at the slow corners (27.4 dBc at ss_cold, -30.6 dBc at
-ss_hot). At 2 GS/s the latch clock's high phase is a runt pulse at the slow corners, because the
-clock chain is skewed toward its closing edge to hold the 1 GS/s margins, and a code launched
-150 ps after the rising edge arrives late there as well. A stretch row gates nothing, and signoff
-does not take one in its pending list, so it is written here.
+The stretch SFDR at 2 GS/s is missed at the slow corners. At 2 GS/s the latch clock's high phase is a
+runt pulse there, because the clock chain is skewed toward its closing edge to hold the 1 GS/s
+margins, and a code launched 150 ps after the rising edge arrives late as well. A stretch row gates
+nothing, and signoff does not take one in its pending list, so it is written here. Power is within
+its row but above the plan's 4.6 mW budget, because the latch drivers and cores were sized for the
+drawn switch lines ([doc/notes/switch_lines.rst](doc/notes/switch_lines.rst)), and the output time
+constant is above the plan's 60 ps ([doc/notes/output_pole.rst](doc/notes/output_pole.rst)).
 
 Outside CI, each block's shortest bench ran at the other crossings of the supply and temperature
-ranges, the ramp ran with codes launched at the rising edge of CLK, and the tone with codes
-launched at the 400 ps setup limit ([doc/notes/crossings.rst](doc/notes/crossings.rst)). Every
-row held there but the decoder spread and, at ss with VDDA at 1.08 V and VDDD at 1.32 V, the ramp's
-settling, which reads 0.551 LSB against 0.5 LSB and is listed in [signoff/pending](signoff/pending). Halving the maximum time step moves no
-figure by more than 0.03 dB or 0.003 LSB ([doc/run_times.rst](doc/run_times.rst)).
+ranges, the ramp ran with codes launched at the rising edge of CLK, and the tone with codes launched
+at the 400 ps setup limit ([doc/notes/crossings.rst](doc/notes/crossings.rst)). Halving the maximum
+time step moves no figure by more than 0.03 dB or 0.003 LSB
+([doc/run_times.rst](doc/run_times.rst)). Long spectra and the mismatch yield over 1000 samples run
+on the model ([doc/longspec.rst](doc/longspec.rst)).
 
-Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. Until then the rows that are
-not met stand in [signoff/pending](signoff/pending) with their reasons, and `signoff run` ends with
-`SIGNOFF OPEN`.
+## Model
+
+`model/piadac.sv` is the real-number SystemVerilog model of the macro for Icarus: the
+pseudo-thermometer map, one current for each of the 63 units, an on and an off delay for each of
+the ten cells, each cell's output conductance, and the single pole of each output
+([doc/longspec.rst](doc/longspec.rst) gives its equations and parameter file). Its parameters come
+from block runs at the corner made by the model benches themselves (`python/model_params.py`): the
+cell currents and conductances from operating points of the extracted array and the bias, the loads
+and output time constants from an AC run, and the delays from a whole-circuit transient. The
+`model` bench runs the bin-61 tone on the model and on the transistors, both measured by the same
+code, and the `weights` bench compares the model's cell weights with their nominal values, so that a
+unit missing from the array moves a figure of the model.
+
+## Front end
+
+`rtl/piadac_frontend.sv` is the logic that a user places in front of the macro: a 6-bit register on
+the rising edge of CLK, a synchronous reset to mid-scale code 32, and a format select.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | the macro's CLK |
+| reset | in | synchronous, active high; loads code 32 |
+| twos_complement | in | 1: data is two's complement, converted by inverting the sign bit; 0: offset binary |
+| data[5:0] | in | the sample |
+| code[5:0] | out | to D5..D0 of the macro, straight from the register |
+
+`python/logic_bench.py` runs the self-checking bench `rtl/piadac_frontend_tb.sv`, which drives the
+front end and the model together and checks both the code and the model's settled output, and the
+reset test. `python/flow_bench.py` takes the front end through the stock OpenROAD flow of the PDK
+(`flow/`) at 1 GHz with the slow and fast corners and a 5 percent derate, with the outputs
+constrained to the macro's data window (no hold time, stable 400 ps after the rising edge of CLK).
 
 ## Layout
 
@@ -146,8 +148,12 @@ make spectrum FS=1G BIN=61 # the coherent bin-61 tone at 1 GS/s and its SFDR
 | `make timing`, `make latch` | block benches on the whole circuit: hold and setup margins at the latch pins, and the latch and driver delay and skew |
 | `make layout` | draws the array (`layout/array.py`) into `build/layout/piadac_array.gds`, which every bench then simulates as its extracted netlist |
 | `make extract` | draws the array, runs `signoff run signoff/array.toml` (DRC, LVS and the array's own full-scale row) and writes the extracted netlist to `build/extracted/piadac_array.spice` |
-| `make test` | the tests of the measurement code |
+| `make model`, `make weights` | the model benches at one corner: the bin-61 tone of the model against the transistors', and the model's cell weights |
+| `make longspec` | long spectra over every odd bin at 1 and 2 GS/s and the INL, DNL and SFDR yield over 1000 mismatch samples, on the model with the parameters of the weights bench at tt (`PARAMS=ideal` for the ideal model) |
+| `make logic`, `make flow` | the front end's Icarus bench and reset test, and its OpenROAD flow with the slow and fast slacks |
+| `make test` | the tests of the measurement, model and front-end code |
 | `make signoff` | `signoff run signoff/piadac.toml`, every row at every corner |
+| `make datasheet` | `doc/datasheet.rst`, its plots and the README's results table from the last signoff runs (a fresh clone runs them first) |
 | `python3 python/variants.py crossings` | the runs outside CI at the other crossings of the supply and temperature ranges (`doc/notes/crossings.rst`) |
 | `python3 python/variants.py halved` | every bench at tt with its maximum time step and with half of it |
 
@@ -169,11 +175,13 @@ ff_hot (1.32 V, 85 C).
 ## Tools
 
 The project needs ngspice 45, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with the packages in
-`requirements.txt` and KLayout's Python module (`klayout.db`, with the PDK's PCell library), and
-`signoff`, the sign-off command of the design flow, which judges every row of the specification
-from the project's benches at every corner and runs DRC, LVS and extraction on the drawn array.
-`.ci/run` installs the Python and Debian packages, runs `make test`, draws the array with
-`make layout`, and then runs `signoff run` on each configuration in `signoff/`.
+`requirements.txt`, KLayout's Python module (`klayout.db`, with the PDK's PCell library), Icarus
+Verilog 13 (`iverilog` and `vvp`; version 12 can't compile the model), Yosys, OpenROAD and
+OpenROAD-flow-scripts under `FLOW_HOME`, and `signoff`, the sign-off command of the design flow,
+which judges every row of the specification from the project's benches at every corner and runs
+DRC, LVS and extraction on the drawn array. `.ci/run` installs the Python and Debian packages,
+checks the tools that come with the machine image, runs `make test`, draws the array with
+`make layout`, runs `signoff run` on each configuration in `signoff/`, and builds the datasheet.
 
 ## Layout of the repository
 
@@ -181,8 +189,10 @@ from the project's benches at every corner and runs DRC, LVS and extraction on t
 |---|---|
 | circuits/ | one block a file: bias, decoder, latch, array, clock, and the top level `piadac.spice` |
 | benches/ | plain ngspice testbenches, whole-circuit and block |
-| python/ | measurement code (SFDR, INL and DNL, settling, glitch, raw files) and the mismatch budget |
+| python/ | measurement code (SFDR, INL and DNL, settling, glitch, raw files), the mismatch budget, the model's characterisation and runs, the logic and flow benches, and the datasheet |
+| model/ | the real-number model and its Icarus testbench |
+| rtl/, flow/ | the front end and its self-checking bench, and its OpenROAD flow configuration and constraints |
 | layout/ | the array's drawing script and its plot |
 | signoff/ | `piadac.toml` (the whole circuit), `array.toml` (the drawn array alone), the copy of the specification's limits, and `pending` |
-| doc/ | the design review table, design notes, run times and plots |
-| tests/ | tests of the measurement code, which build their raw-file inputs in code (`tests/conftest.py`), and the planted faults in `tests/faults/` |
+| doc/ | the datasheet and its plots, the design review table, design notes, long-spectrum records and run times |
+| tests/ | tests of the measurement, model and front-end code, their inputs in `tests/cases/` or built in code (`tests/conftest.py`), and the planted faults in `tests/faults/` |

@@ -26,6 +26,7 @@ README_END = "<!-- end of results -->"
 # what each bench simulates
 SOURCES = {
     "model": "model and extracted",
+    "weights": "model and extracted",
     "logic": "RTL and model",
     "flow": "routed front end",
 }
@@ -392,13 +393,16 @@ ff_hot  fast     1.32 V      85 C         best case
 Performance
 -----------
 
-Every figure is from {run}. The source column says what was simulated: "extracted" is the
+Every figure is from {run}.
+The source column says what was simulated: "extracted" is the
 transistors of every block with the drawn array as its extracted netlist (capacitance only) and the
 other blocks from their schematics with estimated wire loads; "model and extracted" compares the
 real-number model with those transistors; "RTL and model" is the front end's Icarus bench; "routed
 front end" is the front end after the stock OpenROAD flow. INL and DNL are the mean plus three sigma
-of 30 fixed-seed mismatch samples at tt. Rows from latch_delay down, and array_fullscale, are the
-project's own. A stretch row gates nothing.
+of 30 fixed-seed mismatch samples at tt. The logic and flow rows have no corner and stand in the
+tt column, and the flow times its own slow and fast Liberty corners (1.08 V and 125 C, 1.32 V and
+-40 C). Rows from latch_delay down, and array_fullscale, are the project's own. A stretch row gates
+nothing.
 
 {table}
 

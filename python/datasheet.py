@@ -315,7 +315,7 @@ def main(argv):
         table="\n".join(table(header, rows)),
         samples=samples,
         settle=fmt(settle_worst),
-        pending="\n".join(table(["Item", "Reason"], pending_rows())),
+        pending="\n\n".join(f"``{key}``\n   {reason}" for key, reason in pending_rows()),
         **plots,
     )
     with open(os.path.join(ROOT, arguments.out), "w") as handle:

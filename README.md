@@ -47,7 +47,7 @@ array_fullscale, are the project's own.
 
 <!-- results: written by python/datasheet.py -->
 
-From `signoff run signoff/piadac.toml` (verdict OPEN, 2026-12-23 01:50 UTC) and `signoff run signoff/array.toml` (verdict PASS, 2026-12-23 01:51 UTC), on the sources of commit 7f1d555.
+From `signoff run signoff/piadac.toml` (verdict OPEN, 2026-12-23 01:50 UTC) and `signoff run signoff/array.toml` (verdict PASS, 2026-12-23 01:51 UTC), on the sources of commit 455bfd0.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Worst margin | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -76,7 +76,7 @@ From `signoff run signoff/piadac.toml` (verdict OPEN, 2026-12-23 01:50 UTC) and 
 | dnl_nominal | at most 0.5 | LSB | 0.003719 |  |  |  | 0.4963 | extracted | met |
 | hold_motion | at most 0.02 | LSB | 0.0002359 | 0.0009718 | 0.007151 | 0.0001881 | 0.01285 | extracted | met |
 | hold_motion_samples | at most 0.02 | LSB | 0.0002588 |  |  |  | 0.01974 | extracted | met |
-| model_weights | at most 0.5 | LSB | 1.211e-06 | 1.916e-07 | 6.969e-07 | 7.975e-06 | 0.5 | extracted | met |
+| model_weights | at most 0.5 | LSB | 1.211e-06 | 1.916e-07 | 6.969e-07 | 7.975e-06 | 0.5 | model and extracted | met |
 | array_fullscale | 1.9 to 2.1 | mA | 2.007 | 1.991 | 1.994 | 2.026 | 0.07393 | extracted | met |
 
 <!-- end of results -->

@@ -3,7 +3,8 @@ Output time constant above its budget
 
 The plan gave each output 200 ohm with 200 fF of load and at most 100 fF of wiring and drains, a
 time constant of 60 ps. The model's block runs measure it on the extracted array with an AC run of
-each output at code 32 (``python/model_params.py``), and find it well above that.
+each output at code 32 (``python/model_params.py``), and find it well above that. The figures below
+are from the weights bench of ``signoff run signoff/piadac.toml`` on commit 7f1d555.
 
 .. list-table::
    :header-rows: 1

@@ -47,7 +47,7 @@ array_fullscale, are the project's own.
 
 <!-- results: written by python/datasheet.py -->
 
-From `signoff run signoff/piadac.toml` (verdict OPEN, 2026-12-23 01:50 UTC) and `signoff run signoff/array.toml` (verdict PASS, 2026-12-23 01:51 UTC), on the sources of commit 455bfd0.
+From `signoff run signoff/piadac.toml` (verdict OPEN, 2026-12-23 01:50 UTC) and `signoff run signoff/array.toml` (verdict PASS, 2026-12-23 01:51 UTC), on the sources of commit 3b3c6eb.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Worst margin | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|

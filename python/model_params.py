@@ -7,6 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from model_run import Params, check_params, write_params
 from postcommon import run
 from rawfile import read_raw
 from switching import WEIGHTS, cell_states, crossings, pair_crossings, switching_steps
@@ -36,34 +37,6 @@ class SimulationError(ValueError):
 
 # parameter file
 
-@dataclass
-class Parameters:
-    vdda: float
-    vref: float
-    rload: tuple
-    tau: tuple
-    units: tuple
-    cells: tuple
-
-    def check(self):
-        numbers = [self.vdda, self.vref, *self.rload, *self.tau, *self.units]
-        numbers += [value for cell in self.cells for value in cell]
-        if len(self.rload) != 2 or len(self.tau) != 2:
-            raise ValueError("rload and tau need one value for OUTP and one for OUTN")
-        if len(self.units) != UNITS:
-            raise ValueError(f"{len(self.units)} unit currents, expected {UNITS}")
-        if len(self.cells) != CELLS or any(len(cell) != 3 for cell in self.cells):
-            raise ValueError(f"expected {CELLS} cells of on delay, off delay and conductance")
-        if not all(math.isfinite(value) for value in numbers):
-            raise ValueError("a parameter is not finite")
-        if not (self.vdda > 0 and min(self.rload) > 0 and min(self.tau) > 0 and min(self.units) > 0):
-            raise ValueError("vdda, rload, tau and every unit current must be positive")
-        if any(min(on, off) <= 0 for on, off, _ in self.cells):
-            raise ValueError("every cell delay must be positive")
-        if any(g < 0 for _, _, g in self.cells):
-            raise ValueError("a cell's output conductance is negative")
-
-
 def unit_currents(cells):
     """Each unit gets its cell's current divided by its weight, since a cell's units share their gates."""
     if len(cells) != CELLS:
@@ -82,24 +55,6 @@ def weight_error(currents):
     errors = np.abs(currents / lsb - np.asarray(WEIGHTS))
     worst = int(np.argmax(errors))
     return worst + 1, float(errors[worst])
-
-
-def format_params(parameters, comments=()):
-    parameters.check()
-    lines = [f"# {comment}" for comment in comments]
-    lines.append(f"vdda {parameters.vdda:.9g}")
-    lines.append(f"vref {parameters.vref:.9g}")
-    lines.append("rload {:.9g} {:.9g}".format(*parameters.rload))
-    lines.append("tau {:.9g} {:.9g}".format(*parameters.tau))
-    lines += [f"unit {n} {current:.9g}" for n, current in enumerate(parameters.units, 1)]
-    lines += [f"cell {k} {on:.9g} {off:.9g} {g:.9g}" for k, (on, off, g) in enumerate(parameters.cells, 1)]
-    return "\n".join(lines) + "\n"
-
-
-def write_params(path, parameters, comments=()):
-    text = format_params(parameters, comments)
-    with open(path, "w") as stream:
-        stream.write(text)
 
 
 # signoff's corner and files
@@ -476,7 +431,7 @@ def cell_delays(t, clock, vddd, switches, codes=DELAY_CODES, period=PERIOD):
 
 @dataclass
 class Characterisation:
-    parameters: Parameters
+    parameters: Params
     currents: list
     log: list
 
@@ -528,9 +483,9 @@ def characterise(setting):
         log.append(f"  cell {k}: on {np.mean(on) * 1e12:.4g} ps ({len(on)} edges, spread {np.ptp(on) * 1e12:.2g} ps), "
                    f"off {np.mean(off) * 1e12:.4g} ps ({len(off)} edges, spread {np.ptp(off) * 1e12:.2g} ps)")
 
-    parameters = Parameters(setting.vdda, VREF, tuple(r for r, _ in resistances), tuple(taus),
-                            unit_currents([high for high, _ in currents]), tuple(cells))
-    parameters.check()
+    parameters = Params(setting.vdda, VREF, tuple(r for r, _ in resistances), tuple(taus),
+                        list(unit_currents([high for high, _ in currents])), cells)
+    check_params(parameters)
     return Characterisation(parameters, [high for high, _ in currents], log)
 
 
@@ -541,7 +496,7 @@ def characterise_into(setting, name="model_params.txt"):
     comments = [f"piadac model parameters at {setting.corner}, VDDA {setting.vdda:g} V, VDDD {setting.vddd:g} V, "
                 f"{setting.temperature:g} C, seed {setting.seed or 'nominal'}",
                 "block runs in ngspice on the cells and models that signoff gives the corner"]
-    write_params(path, result.parameters, comments)
+    write_params(result.parameters, path, "\n".join(comments))
     with open(os.path.join(setting.folder, "model_params.log"), "w") as stream:
         stream.write("\n".join(comments + result.log) + "\n")
     return result, path

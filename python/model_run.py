@@ -43,10 +43,28 @@ class Params:
     cells: list = field(default_factory=lambda: [(280e-12, 280e-12, 0.0)] * CELLS)
 
 
-def write_params(params, path, comment=None):
-    if len(params.units) != UNITS or len(params.cells) != CELLS:
-        raise ValueError(f"need {UNITS} units and {CELLS} cells, "
-                         f"got {len(params.units)} and {len(params.cells)}")
+def check_params(params):
+    numbers = [params.vdda, params.vref, *params.rload, *params.tau, *params.units]
+    numbers += [value for cell in params.cells for value in cell]
+    if len(params.rload) != 2 or len(params.tau) != 2:
+        raise ValueError("rload and tau need one value for OUTP and one for OUTN")
+    if len(params.units) != UNITS:
+        raise ValueError(f"{len(params.units)} unit currents, expected {UNITS}")
+    if len(params.cells) != CELLS or any(len(cell) != 3 for cell in params.cells):
+        raise ValueError(f"expected {CELLS} cells of on delay, off delay and conductance")
+    if not all(math.isfinite(value) for value in numbers):
+        raise ValueError("a parameter is not finite")
+    if not (params.vdda > 0 and params.vref > 0 and min(params.rload) > 0 and min(params.tau) > 0
+            and min(params.units) > 0):
+        raise ValueError("vdda, vref, rload, tau and every unit current must be positive")
+    if any(min(on, off) <= 0 for on, off, _ in params.cells):
+        raise ValueError("every cell delay must be positive")
+    if any(g < 0 for _, _, g in params.cells):
+        raise ValueError("a cell's output conductance is negative")
+
+
+def format_params(params, comment=None):
+    check_params(params)
     lines = []
     if comment:
         lines += [f"# {line}" for line in comment.splitlines()]
@@ -58,8 +76,13 @@ def write_params(params, path, comment=None):
     ]
     lines += [f"unit {n} {current:.17g}" for n, current in enumerate(params.units, 1)]
     lines += [f"cell {k} {on:.17g} {off:.17g} {g:.17g}" for k, (on, off, g) in enumerate(params.cells, 1)]
+    return "\n".join(lines) + "\n"
+
+
+def write_params(params, path, comment=None):
+    text = format_params(params, comment)
     with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+        handle.write(text)
 
 
 def read_params(path):

@@ -8,10 +8,10 @@ import pytest
 from conftest import PYTHON, ROOT, raw_text
 import model_bench
 import model_run
-from model_params import (DELAY_CODES, HARNESS, TOP, UNIT_CURRENT, VLOW, VREF, Parameters, cell_delays, cell_table,
-                          check_log, code_function, deck_body, format_params, load_resistance, output_elements,
-                          read_text, resolve_includes, setting_from, single_pole, unit_currents, weight_error,
-                          write_params)
+from model_params import (DELAY_CODES, HARNESS, TOP, UNIT_CURRENT, VLOW, VREF, cell_delays, cell_table,
+                          check_log, code_function, deck_body, load_resistance, output_elements,
+                          read_text, resolve_includes, setting_from, single_pole, unit_currents, weight_error)
+from model_run import Params, format_params, write_params
 from rawfile import read_raw
 from switching import WEIGHTS, cell_states
 
@@ -22,28 +22,29 @@ VDDD = 1.2
 
 def parameters(**changes):
     values = dict(vdda=1.2, vref=1.0, rload=(200.0, 201.0), tau=(60e-12, 61e-12),
-                  units=tuple(UNIT_CURRENT * (1 + n / 1000) for n in range(1, 64)),
-                  cells=tuple((280e-12 + k * 1e-12, 290e-12 + k * 1e-12, k * 1e-7) for k in range(1, 11)))
+                  units=[UNIT_CURRENT * (1 + n / 1000) for n in range(1, 64)],
+                  cells=[(280e-12 + k * 1e-12, 290e-12 + k * 1e-12, k * 1e-7) for k in range(1, 11)])
     values.update(changes)
-    return Parameters(**values)
+    return Params(**values)
 
 
 # parameter file
 
 def test_format_known_lines():
-    lines = format_params(parameters(), ["corner tt"]).splitlines()
+    lines = format_params(parameters(), "corner tt").splitlines()
     assert lines[:4] == ["# corner tt", "vdda 1.2", "vref 1", "rload 200 201"]
-    assert lines[4] == "tau 6e-11 6.1e-11"
-    assert lines[5] == "unit 1 3.17777778e-05"
-    assert lines[67] == "unit 63 3.37460317e-05"
-    assert lines[68] == "cell 1 2.81e-10 2.91e-10 1e-07"
-    assert lines[-1] == "cell 10 2.9e-10 3e-10 1e-06"
+    assert [float(word) for word in lines[4].split()[1:]] == [60e-12, 61e-12]
+    assert lines[5].split()[:2] == ["unit", "1"]
+    assert float(lines[5].split()[2]) == UNIT_CURRENT * 1.001
+    assert float(lines[67].split()[2]) == UNIT_CURRENT * 1.063
+    assert [float(word) for word in lines[68].split()[1:]] == pytest.approx([1, 281e-12, 291e-12, 1e-7], rel=1e-15)
+    assert [float(word) for word in lines[-1].split()[1:]] == pytest.approx([10, 290e-12, 300e-12, 1e-6], rel=1e-15)
     assert len(lines) == 1 + 4 + 63 + 10
 
 
 def test_written_file_reads_back_in_the_model_reader(tmp_path):
     path = tmp_path / "params.txt"
-    write_params(path, parameters(), ["two", "comment lines"])
+    write_params(parameters(), path, "two\ncomment lines")
     read = model_run.read_params(str(path))
     assert read.rload == (200.0, 201.0)
     assert read.tau == pytest.approx((60e-12, 61e-12), rel=1e-9)
@@ -52,16 +53,16 @@ def test_written_file_reads_back_in_the_model_reader(tmp_path):
 
 
 @pytest.mark.parametrize("changes, words", [
-    (dict(units=(UNIT_CURRENT,) * 62), "62 unit currents"),
-    (dict(cells=((280e-12, 280e-12, 0.0),) * 9), "10 cells"),
+    (dict(units=[UNIT_CURRENT] * 62), "62 unit currents"),
+    (dict(cells=[(280e-12, 280e-12, 0.0)] * 9), "10 cells"),
     (dict(tau=(60e-12, float("nan"))), "not finite"),
     (dict(rload=(200.0, -200.0)), "positive"),
-    (dict(cells=((280e-12, 0.0, 0.0),) * 10), "delay"),
-    (dict(cells=((280e-12, 280e-12, -1e-9),) * 10), "conductance is negative"),
+    (dict(cells=[(280e-12, 0.0, 0.0)] * 10), "delay"),
+    (dict(cells=[(280e-12, 280e-12, -1e-9)] * 10), "conductance is negative"),
 ])
 def test_writer_refuses_bad_parameters(tmp_path, changes, words):
     with pytest.raises(ValueError, match=words):
-        write_params(tmp_path / "params.txt", parameters(**changes))
+        write_params(parameters(**changes), tmp_path / "params.txt")
     assert not (tmp_path / "params.txt").exists()
 
 

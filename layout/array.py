@@ -1,5 +1,8 @@
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -12,6 +15,11 @@ if db.Library.library_by_name("SG13_dev") is None:
     sys.path = [folder for folder in sys.path if os.path.abspath(folder or os.curdir) != here]
     kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
     sys.path += [kit, os.path.join(kit, "pycell4klayout-api/source/python")]
+
+    # the library writes its preprocessed modules under fixed names in the temporary folder, so two
+    # drawings at once (as the fault runs make) would overwrite each other's: each gets a folder of its own
+    tempfile.tempdir = tempfile.mkdtemp(prefix="piadac_layout_")
+    atexit.register(shutil.rmtree, tempfile.tempdir, True)
     import sg13g2_pycell_lib  # noqa: F401
 
 layout = db.Layout()

@@ -71,7 +71,9 @@ budget. A whole ``signoff run signoff/piadac.toml`` of commit 48f23f3 (every ben
 corners, the static bench's 30 mismatch samples at tt, and the two faults) took 24 minutes on eight
 cores, with the runs above sharing the machine. The whole ``.ci/run`` on a clean clone of commit b740be5 with an empty HOME (tests, the layout, both
 configurations and the three faults) took 16 minutes 54 s on eight cores and 122 CPU-minutes, with
-nothing else running. The first circuits took 12 minutes 10 s of one core
+nothing else running. With the model, logic and flow benches and the fourth fault, ``.ci/run`` on a clean clone of commit
+d726942 with an empty HOME took 20 minutes 2 s on eight cores and 138 CPU-minutes, with nothing
+else running. The first circuits took 12 minutes 10 s of one core
 for the bin-61 tone at ss_hot at ``reltol=1e-4`` (``doc/notes/run_time.rst``).
 
 Halved step

@@ -15,7 +15,7 @@ import numpy as np
 
 from linearity import inl_dnl
 from postcommon import first_edge_after, single_plot, static_staircase, transient
-from results_table import CORNERS, limit_text, load, margin, rows_of
+from rows import CORNERS, limit_text, load, margin, rows_of
 from settling import rising_edges, settle_errors
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -97,7 +97,7 @@ def commit():
 
 
 def post_options(config, bench):
-    for entry in load(os.path.join(ROOT, config)).get("bench", []):
+    for entry in load(config).get("bench", []):
         if entry.get("name") == bench and "post" in entry:
             words = shlex.split(entry["post"])
             return {words[k].lstrip("-"): float(words[k + 1]) for k in range(len(words) - 1)
@@ -123,7 +123,7 @@ def fmt(value):
 def performance(configs):
     lines = []
     for config, values, drawn in configs:
-        for row in rows_of(os.path.join(ROOT, config)):
+        for row in rows_of(config):
             entries = values.get(row["name"])
             cells = []
             if entries:
@@ -287,7 +287,7 @@ def main(argv):
     array_report = read_report(arguments.array)
     values = read_values(arguments.config)
     array_values = read_values(arguments.array)
-    drawn = [cell["name"] for cell in load(os.path.join(ROOT, arguments.config)).get("cell", [])
+    drawn = [cell["name"] for cell in load(arguments.config).get("cell", [])
              if cell.get("layout")]
     source = commit()
 

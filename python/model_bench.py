@@ -9,14 +9,9 @@ from linearity import inl_dnl, worst
 from model_params import (ROOT, characterise_into, deck, deck_body, read_text, setting_from, simulate, vector,
                           weight_error)
 from postcommon import UsageError, run
-from spectrum import resample, sfdr
+from spectrum import amplitudes, sfdr
 
 SPECTRUM_DECK = os.path.join(ROOT, "benches", "spectrum.sp")
-
-# the record as post_spectrum.py measures it
-SKIP = 8
-PERIODS = 128
-POINTS = 32
 
 
 def deck_tone(path):
@@ -36,11 +31,8 @@ def deck_tone(path):
 
 def measure(t, vdiff, fs, tone_bin):
     """SFDR and the peak amplitude of bins 1 to 64, from the resampled record."""
-    period = 1.0 / fs
-    samples = resample(t, vdiff, SKIP * period, period, PERIODS, POINTS)
-    result = sfdr(samples, PERIODS, tone_bin)
-    amplitude = 2.0 * np.abs(np.fft.rfft(samples)) / samples.size
-    return result, amplitude[1:PERIODS // 2 + 1]
+    samples = model_run.resampled(t, vdiff, fs)
+    return sfdr(samples, model_run.MEASURED, tone_bin), amplitudes(samples)[1:model_run.MEASURED // 2 + 1]
 
 
 def write_spectra(path, transistor, model):

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from model_run import Params, check_params, write_params
-from postcommon import run
+from postcommon import SimulationError, check_log, run
 from rawfile import read_raw
 from switching import WEIGHTS, cell_states, crossings, pair_crossings, switching_steps
 
@@ -29,10 +29,6 @@ CELLS = len(WEIGHTS)
 
 # a response that strays further from one pole than this is not quoted as a time constant
 POLE_SPREAD = 0.1
-
-
-class SimulationError(ValueError):
-    pass
 
 
 # parameter file
@@ -262,28 +258,6 @@ def delays_body():
 
 
 # ngspice
-
-FAILURES = (
-    (re.compile(r"^\s*error\b.*$", re.IGNORECASE | re.MULTILINE), "an error"),
-    (re.compile(r"^.*simulation\(s\) aborted.*$", re.IGNORECASE | re.MULTILINE), "an aborted analysis"),
-    (re.compile(r"^.*timestep too small.*$", re.IGNORECASE | re.MULTILINE), "a time step too small"),
-)
-FALLBACK = re.compile(r"^.*transient op started.*$", re.IGNORECASE | re.MULTILINE)
-
-
-def check_log(text, name, operating_point=True):
-    """Fails on any ngspice error, and with operating_point on an operating point that fell back
-    to a transient one, since ngspice goes on silently from there."""
-    for pattern, what in FAILURES:
-        match = pattern.search(text)
-        if match:
-            raise SimulationError(f"{name}: ngspice reports {what}: '{match.group(0).strip()}'")
-    if operating_point:
-        match = FALLBACK.search(text)
-        if match:
-            raise SimulationError(f"{name}: the operating point did not converge and fell back to "
-                                  f"a transient one ('{match.group(0).strip()}')")
-
 
 def simulate(folder, name, text, outputs, operating_point=True):
     """Runs one deck in batch mode in folder and returns the raw files it wrote."""

@@ -243,10 +243,14 @@ def static(params, folder):
     return table[:, 2] - table[:, 1]
 
 
-def measure_tone(t, vdiff, fs, tone_bin):
+def resampled(t, vdiff, fs):
+    """The record as the transistor spectrum bench measures it."""
     period = 1.0 / fs
-    samples = resample(t, vdiff, SKIP * period, period, MEASURED, POINTS)
-    return sfdr(samples, MEASURED, tone_bin)
+    return resample(t, vdiff, SKIP * period, period, MEASURED, POINTS)
+
+
+def measure_tone(t, vdiff, fs, tone_bin):
+    return sfdr(resampled(t, vdiff, fs), MEASURED, tone_bin)
 
 
 def measure_static(levels):

@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -9,6 +10,10 @@ from rawfile import read_raw, vector
 
 
 class UsageError(ValueError):
+    pass
+
+
+class SimulationError(ValueError):
     pass
 
 
@@ -128,3 +133,27 @@ def run(main):
             message = f"{type(error).__name__}: {message}"
         print(f"{script}: error: {message}", file=sys.stderr)
         sys.exit(1)
+
+
+# ngspice logs
+
+FAILURES = (
+    (re.compile(r"^\s*error\b.*$", re.IGNORECASE | re.MULTILINE), "an error"),
+    (re.compile(r"^.*simulation\(s\) aborted.*$", re.IGNORECASE | re.MULTILINE), "an aborted analysis"),
+    (re.compile(r"^.*timestep too small.*$", re.IGNORECASE | re.MULTILINE), "a time step too small"),
+)
+FALLBACK = re.compile(r"^.*transient op started.*$", re.IGNORECASE | re.MULTILINE)
+
+
+def check_log(text, name, operating_point=True):
+    """Fails on any ngspice error, and with operating_point on an operating point that fell back
+    to a transient one, since ngspice goes on silently from there."""
+    for pattern, what in FAILURES:
+        match = pattern.search(text)
+        if match:
+            raise SimulationError(f"{name}: ngspice reports {what}: '{match.group(0).strip()}'")
+    if operating_point:
+        match = FALLBACK.search(text)
+        if match:
+            raise SimulationError(f"{name}: the operating point did not converge and fell back to "
+                                  f"a transient one ('{match.group(0).strip()}')")

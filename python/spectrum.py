@@ -38,6 +38,15 @@ def resample(t, v, start, period, periods, points):
     return np.interp(times, t, v)
 
 
+def amplitudes(samples):
+    """Peak amplitude of each bin of a coherent record (the Nyquist bin has no mirror image)."""
+    samples = np.asarray(samples, dtype=float)
+    amplitude = 2.0 * np.abs(np.fft.rfft(samples)) / samples.size
+    if samples.size % 2 == 0:
+        amplitude[-1] /= 2.0
+    return amplitude
+
+
 def sfdr(samples, periods, tone_bin, zone=None):
     samples = np.asarray(samples, dtype=float)
     if samples.ndim != 1 or not np.all(np.isfinite(samples)):
@@ -57,10 +66,7 @@ def sfdr(samples, periods, tone_bin, zone=None):
         raise ValueError(f"tone bin {tone_bin} is outside 1 to {zone}")
     tone_bin = int(tone_bin)
 
-    # peak amplitude per bin (the Nyquist bin has no mirror image)
-    amplitude = 2.0 * np.abs(np.fft.rfft(samples)) / count
-    if count % 2 == 0:
-        amplitude[-1] /= 2.0
+    amplitude = amplitudes(samples)
 
     others = amplitude[1:zone + 1].copy()
     others[tone_bin - 1] = -1.0

@@ -304,3 +304,33 @@ def test_glitch_bad_inputs(tmp_path, run_post):
     (tmp_path / "glitch.raw").write_bytes(raw_text([("Transient Analysis", glitch_vectors())]))
     result, _ = run_post("post_glitch.py", tmp_path, "--step-launch", STEP_LAUNCH, "--glitch-launch", 20e-9)
     assert_fails(result, "no rising edge")
+
+
+# operating point of a plain deck
+
+def test_op_converged(tmp_path, run_post):
+    (tmp_path / "run.log").write_text(
+        "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n\n"
+        "No. of Data Rows : 1\nfullscale_ma = 2.0073167071e+00\n")
+    result, figures = run_post("post_op.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures == {"op_converged": 1}
+
+
+@pytest.mark.parametrize("text, words", [
+    ("Doing analysis at TEMP = 27.0\nNote: Transient op started\nNote: Transient op finished successfully\n",
+     "fell back"),
+    ("Doing analysis at TEMP = 27.0\nError: no such vector voutp\n", "an error"),
+    ("", "no analysis"),
+])
+def test_op_failures(tmp_path, run_post, text, words):
+    (tmp_path / "run.log").write_text(text)
+    result, _ = run_post("post_op.py", tmp_path)
+    assert result.returncode != 0
+    assert words in result.stderr
+
+
+def test_op_missing_log(tmp_path, run_post):
+    result, _ = run_post("post_op.py", tmp_path)
+    assert result.returncode != 0
+    assert "run.log" in result.stderr

@@ -149,9 +149,10 @@ unit in each quadrant, the 2-unit cell is a point-symmetric pair at the centre, 
 sits next to it. OUTP and OUTN are balanced H-trees on metal4 and metal5, VBN, VBC and VSS are
 straps along every row, and each cell's switch lines run as a pair between VSS shields.
 `layout/array.py` places the PDK's PCells one at a time, `signoff run signoff/array.toml` checks DRC
-and LVS and holds the array's own full-scale row on its extracted netlist, and every bench of
-`signoff/piadac.toml` simulates that extracted netlist (capacitance only) in place of the schematic
-array. The PNG below is made by `layout/plot.py`.
+and LVS and holds the array's own full-scale row on its extracted netlist (an operating point whose
+log `python/post_op.py` reads, so that a fallback to a transient one fails the run), and every bench
+of `signoff/piadac.toml` simulates that extracted netlist (capacitance only) in place of the
+schematic array. The PNG below is made by `layout/plot.py`.
 
 ![array layout](doc/array_layout.png)
 

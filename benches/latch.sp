@@ -1,4 +1,4 @@
-piadac de-glitch latches and switch drivers, whole circuit at 1 GS/s
+piadac cells and switch drivers, whole circuit at 1 GS/s, and the cell clock at 2 GS/s
 .param fs=1e9 clkon=1
 * every cell turns on and off, and the midscale step 31 to 32 and back
 * a flat sum of one term a period, because ngspice misreads ternaries nested about 16 deep
@@ -45,5 +45,21 @@ let swb8 = v(xdut.swb8)
 let swb9 = v(xdut.swb9)
 let swb10 = v(xdut.swb10)
 write latch.raw vddd ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 swb1 swb2 swb3 swb4 swb5 swb6 swb7 swb8 swb9 swb10
+
+* the clock at the cells at 2 GS/s
+alterparam fs=2e9
+reset
+tran 2p 5n 0 10p
+let ck1 = v(xdut.ck1)
+let ck2 = v(xdut.ck2)
+let ck3 = v(xdut.ck3)
+let ck4 = v(xdut.ck4)
+let ck5 = v(xdut.ck5)
+let ck6 = v(xdut.ck6)
+let ck7 = v(xdut.ck7)
+let ck8 = v(xdut.ck8)
+let ck9 = v(xdut.ck9)
+let ck10 = v(xdut.ck10)
+write latch_2g.raw vddd ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10
 .endc
 .end

@@ -4,12 +4,40 @@ import os
 import numpy as np
 
 from postcommon import Parser, folder, positive, run, single_plot, transient
-from switching import WEIGHTS, code_list, group_skew, switch_delays, switching_steps
+from switching import WEIGHTS, code_list, crossings, group_skew, switch_delays, switching_steps
+
+
+def high_phase(path, period):
+    """CK's high time at every cell as a percentage of the period, each period after the first
+    nanosecond; CK must swing to within 10 percent of both rails in every period."""
+    names = ["time", "vddd"] + [f"ck{cell}" for cell in range(1, 11)]
+    t, vddd, *clocks = transient(single_plot(path), names)
+    start = 1e-9
+    phases = []
+    for cell, clock in enumerate(clocks, 1):
+        rises = crossings(t, clock - vddd / 2, 0.0, 1)
+        falls = crossings(t, clock - vddd / 2, 0.0, -1)
+        rises = rises[rises > start]
+        if rises.size < 3:
+            raise ValueError(f"{path}: CK at cell {cell} rises {rises.size} times after {start:.3g} s")
+        for rise, following in zip(rises, rises[1:]):
+            fall = falls[(falls > rise) & (falls < following)]
+            if fall.size != 1:
+                raise ValueError(f"{path}: CK at cell {cell} falls {fall.size} times between {rise:.6g} s and {following:.6g} s")
+            inside = (t >= rise) & (t <= following)
+            low, high = clock[inside].min(), clock[inside].max()
+            rail = vddd[inside].mean()
+            if low > 0.1 * rail or high < 0.9 * rail:
+                raise ValueError(f"{path}: CK at cell {cell} swings from {low:.4g} to {high:.4g} V between "
+                                 f"{rise:.6g} s and {following:.6g} s, not rail to rail (VDDD {rail:.4g} V)")
+            phases.append(100 * (fall[0] - rise) / period)
+    return np.array(phases)
 
 
 def main(argv):
     parser = Parser("latch clock to switch-pair crossing, per cell and direction")
     parser.add_argument("--fs", type=positive, default=1e9, help="sample rate (Hz)")
+    parser.add_argument("--fs-2g", type=positive, default=2e9, help="clock rate of the high-phase run (Hz)")
     parser.add_argument("--codes", type=code_list, required=True, help="the deck's codes, one a period")
     arguments = parser.parse_args(argv)
     path = os.path.join(folder(arguments), "latch.raw")
@@ -20,6 +48,16 @@ def main(argv):
     for cell in range(1, 11):
         names += [f"ck{cell}", f"sw{cell}", f"swb{cell}"]
     t, vddd, *waves = transient(plot, names)
+
+    # the cells settle from the operating point at the first rising edge of CK, and the codes
+    # start with two equal ones, so the record is read from the second edge on
+    rises = crossings(t, waves[0] - vddd / 2, 0.0, 1)
+    if rises.size < 2:
+        raise ValueError(f"{path}: CK at cell 1 rises {rises.size} times")
+    if arguments.codes[0] != arguments.codes[1]:
+        raise ValueError("the codes must start with two equal codes")
+    keep = t > rises[1] - period / 4
+    t, vddd, waves = t[keep], vddd[keep], [wave[keep] for wave in waves]
 
     moves = []
     for cell in range(10):
@@ -53,6 +91,8 @@ def main(argv):
             skews.append(abs(group_skew([group[c][1] for c in on], [WEIGHTS[c] for c in on],
                                         [group[c][1] for c in off], [WEIGHTS[c] for c in off])))
 
+    high = high_phase(os.path.join(folder(arguments), "latch_2g.raw"), 1.0 / arguments.fs_2g)
+
     return [
         ("ck_to_switch_ps", float(every.max()) * 1e12),
         ("ck_to_switch_min_ps", float(every.min()) * 1e12),
@@ -60,6 +100,9 @@ def main(argv):
         ("delay_spread_ps", float(every.max() - every.min()) * 1e12),
         ("on_off_ps", float(on_off) * 1e12),
         ("group_skew_ps", float(max(skews)) * 1e12),
+        ("ck_high_2g_pct", float(high[np.argmax(np.abs(high - 50))])),
+        ("ck_high_2g_min_pct", float(high.min())),
+        ("ck_high_2g_max_pct", float(high.max())),
     ]
 
 

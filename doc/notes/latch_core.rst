@@ -11,7 +11,7 @@ times. In the bin-61 tone the output moved towards OUTP 22 ps sooner than back t
 even-order error that gave 38.1 dBc at tt and 33.7 dBc at ss_hot. CK to the switch-pair crossing
 took 283 ps at tt and 450 ps at ss_hot, so a one-LSB step had not settled at mid-sample at ss_hot.
 
-A second core, tried first in this issue, kept the input drivers out of the flip with clocked NMOS
+A second core, tried before the present one, kept the input drivers out of the flip with clocked NMOS
 stacks (CK in series with D or DB) and a cross-coupled keeper. The falling side was fast, but the
 rising side waited for the keeper's PMOS, about 50 to 100 ps later, and three buffer stages followed
 it. CK to crossing was 238 ps in a one-cell testbench and 286 ps in the whole circuit at tt.
@@ -37,3 +37,7 @@ In the whole circuit at tt (``signoff sim signoff/piadac.toml latch --corner tt`
 is 155 ps, a cell turning on and one turning off cross within 0.6 ps of each other, and the midscale
 groups within 0.6 ps. The bin-61 tone reads 43.0 dBc at tt, against 43.2 dBc for an ideal 6-bit
 zero-order hold.
+
+The core keeps this structure as the de-glitch latch behind each cell's master latch. Its PMOS
+stacks now take CKB from the clock tree, so no local clock inverter is left
+(``doc/notes/master_latch.rst``).

@@ -1,18 +1,19 @@
 .subckt piadac_clock CLK CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK10 CKB1 CKB2 CKB3 CKB4 CKB5 CKB6 CKB7 CKB8 CKB9 CKB10 VDDD VSS
 
-* every stage has a pmos twice its nmos, so rising and falling delays match and the high phase
-* at the cells keeps the duty of CLK
+* the pmos is about twice the nmos in every stage and near three times in the tree drivers, so
+* rising and falling delays match and CK keeps the duty of CLK at the cells
 
 * insertion, the decoder's own gates
-* the input inverter and a nor with one input tied low, as on the decoder's slowest path, so the
-* insertion follows the decoder over the corners
+* an input inverter, a nor and a nand with one input tied and inverters, as on the decoder's
+* paths, so the insertion follows the decoder over the corners
 xinn s1 CLK VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xinp s1 CLK VDDD VDDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xnor s2 s1 VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xnortie s2 VSS VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xnorp1 s2 s1 m1 VDDD sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xnorp2 m1 VSS VDDD VDDD sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-* a nand with one input tied high and three inverters add the rest of the insertion
+* s5 and s6 set the insertion between the 1 GS/s setup limit at ff_hot and the 2 GS/s hold
+* limit at ss_hot, where the window is narrowest
 xnandn s3 s2 m2 VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xnandtie m2 VDDD VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xnandp s3 s2 VDDD VDDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -44,7 +45,8 @@ xxbn a2 b2 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xxbp a2 b2 VDDD VDDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * tree drivers
-* CK carries 15 um of clocked gate a cell and CKB 19 um, with the wires about 300 and 380 fF
+* CK carries 14 um of clocked gate a cell and CKB 16 um. a single pmos finger wider than about
+* 16 um loses most of its drive in the kit's model, so the pmos are drawn in fingers
 xckn ck a2 VSS VSS sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xckp ck a2 VDDD VDDD sg13_lv_pmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 xckbn ckb b2 VSS VSS sg13_lv_nmos w=13u l=0.13u as=4.42p ad=4.42p ps=26.68u pd=26.68u

@@ -20,7 +20,7 @@ xp Y A VDDD VDDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 .subckt piadac_decoder_nand A B Y VDDD VSS
 * the stack is split in two halves with the inputs in opposite order, so both inputs see
 * the same stack position and a gate with B tied high times like a live one
-* the output is one inverter, so every device is near minimum
+* sized against the output inverter (9 um of gate)
 xna1 Y A m1 VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xnb1 m1 B VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xnb2 Y B m2 VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u

@@ -3,8 +3,9 @@
 * clocked inverters, one for each side, transparent while CK is high
 * D and DB only reach gates and settle while the latch holds, so a cell turning on and one
 * turning off flip the same mirrored circuit from the same CK edge, whatever drives D and DB.
-* the pmos stacks are wide because the rising core output starts the falling switch gate, the
-* slower edge into the drawn switch lines (41 fF of line and eight gates for 8 units)
+* the clocked devices are twice the data devices, because CK and CKB carry every clocked gate of
+* the ten cells and the data gates load the master's transmission gates; the pmos stacks are
+* twice the nmos since the rising core output starts the falling switch gate, the slower edge
 xnqb QB CK nqb VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xnqbd nqb D VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpqb QB CKB pqb VDDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -57,7 +58,8 @@ cwmb MB VSS 1f
 * one inverter from the core to the switch gates, pull-up twice the pull-down, so the rising gate
 * leads and the pair crosses high. the extracted line loads set the widths, and the three binary
 * drivers were trimmed in the latch bench until their crossings land within 1 ps of the 8-unit
-* cells at tt. gate-only fill gives every core the load of the 4-unit driver, the largest.
+* cells at tt with the first latch core, which had the same output load. gate-only fill gives
+* every core the load of the 4-unit driver, the largest.
 
 .subckt piadac_cell D CK CKB SW SWB VDDD VSS
 xmaster D CK CKB m mb VDDD VSS piadac_master

@@ -36,3 +36,17 @@ xdut d5 d4 d3 d2 d1 d0 clk iref outp outn vdda vddd 0 piadac
 * mixer input, 200 fF on each output
 xcoutp outp 0 cap_cmim w=11.5u l=11.5u
 xcoutn outn 0 cap_cmim w=11.5u l=11.5u
+
+* the cells start at code 0. with CLK low at the operating point CK is high and the master
+* latches hold, so without this the operating point leaves them half-way, both switches of every
+* unit off, and the bias recovers from that start for tens of nanoseconds
+.ic v(xdut.xcell1.m)=0 v(xdut.xcell1.mb)={vddd} v(xdut.xcell1.q)=0 v(xdut.xcell1.qb)={vddd}
+.ic v(xdut.xcell2.m)=0 v(xdut.xcell2.mb)={vddd} v(xdut.xcell2.q)=0 v(xdut.xcell2.qb)={vddd}
+.ic v(xdut.xcell3.m)=0 v(xdut.xcell3.mb)={vddd} v(xdut.xcell3.q)=0 v(xdut.xcell3.qb)={vddd}
+.ic v(xdut.xcell4.m)=0 v(xdut.xcell4.mb)={vddd} v(xdut.xcell4.q)=0 v(xdut.xcell4.qb)={vddd}
+.ic v(xdut.xcell5.m)=0 v(xdut.xcell5.mb)={vddd} v(xdut.xcell5.q)=0 v(xdut.xcell5.qb)={vddd}
+.ic v(xdut.xcell6.m)=0 v(xdut.xcell6.mb)={vddd} v(xdut.xcell6.q)=0 v(xdut.xcell6.qb)={vddd}
+.ic v(xdut.xcell7.m)=0 v(xdut.xcell7.mb)={vddd} v(xdut.xcell7.q)=0 v(xdut.xcell7.qb)={vddd}
+.ic v(xdut.xcell8.m)=0 v(xdut.xcell8.mb)={vddd} v(xdut.xcell8.q)=0 v(xdut.xcell8.qb)={vddd}
+.ic v(xdut.xcell9.m)=0 v(xdut.xcell9.mb)={vddd} v(xdut.xcell9.q)=0 v(xdut.xcell9.qb)={vddd}
+.ic v(xdut.xcell10.m)=0 v(xdut.xcell10.mb)={vddd} v(xdut.xcell10.q)=0 v(xdut.xcell10.qb)={vddd}

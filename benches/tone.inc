@@ -14,6 +14,7 @@
 set num_threads=1
 tran 2p $&tstop 0 $&tmax
 let vdiff = v(outn) - v(outp)
-let power = -(v(vdda)*i(vdda) + v(vddd)*i(vddd))
-write spectrum.raw vdiff power
+let power_vdda = -v(vdda)*i(vdda)
+let power_vddd = -v(vddd)*i(vddd)
+write spectrum.raw vdiff power_vdda power_vddd
 .endc

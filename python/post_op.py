@@ -1,20 +1,13 @@
 #!/usr/bin/env python3
-import os
-
-from postcommon import Parser, check_log, folder, run
+from postcommon import Parser, folder, run
 
 
 def main(argv):
     parser = Parser("the deck's operating point converged, with no fallback to a transient one")
     arguments = parser.parse_args(argv)
-    path = os.path.join(folder(arguments), "run.log")
-    with open(path) as stream:
-        text = stream.read()
 
-    # an empty or cut log would pass the checks below
-    if "Doing analysis" not in text:
-        raise ValueError(f"{path}: ngspice ran no analysis")
-    check_log(text, path)
+    # folder() fails on a missing or empty log, an ngspice error and a fallen-back operating point
+    folder(arguments)
     return [("op_converged", 1)]
 
 

@@ -25,7 +25,7 @@ def main(argv):
         raise ValueError("need --periods of at least 4, --points of at least 2 and --bin of at least 1")
 
     path = os.path.join(folder(arguments), "spectrum.raw")
-    t, vdiff, power = transient(single_plot(path), ["time", "vdiff", "power"])
+    t, vdiff, vdda, vddd = transient(single_plot(path), ["time", "vdiff", "power_vdda", "power_vddd"])
 
     period = 1.0 / arguments.fs
     start = arguments.skip * period
@@ -33,15 +33,19 @@ def main(argv):
     samples = resample(t, vdiff, start, period, arguments.periods, arguments.points)
     result = sfdr(samples, arguments.periods, arguments.bin)
 
-    supply = mean_over(t, power, start, stop)
-    if not supply > 0:
-        raise ValueError(f"{path}: mean supply power is {supply:.6g} W, expected a positive figure")
+    supplies = {}
+    for name, power in (("VDDA", vdda), ("VDDD", vddd)):
+        supplies[name] = mean_over(t, power, start, stop)
+        if not supplies[name] > 0:
+            raise ValueError(f"{path}: mean power of {name} is {supplies[name]:.6g} W, expected a positive figure")
 
     return [
         ("sfdr_db", result.sfdr_db),
         ("fundamental_v", result.fundamental),
         ("spur_bin", result.spur_bin),
-        ("power_mw", supply * 1e3),
+        ("power_mw", (supplies["VDDA"] + supplies["VDDD"]) * 1e3),
+        ("power_vdda_mw", supplies["VDDA"] * 1e3),
+        ("power_vddd_mw", supplies["VDDD"] * 1e3),
     ]
 
 

@@ -48,11 +48,13 @@ def finite(text):
 
 
 def folder(arguments):
+    """The run's folder, once its ngspice log (run.log) shows a clean run."""
     path = arguments.dir or os.environ.get("SIGNOFF_DIR")
     if not path:
         raise UsageError("no folder given, set SIGNOFF_DIR or pass --dir")
     if not os.path.isdir(path):
         raise UsageError(f"folder {path} does not exist")
+    check_run(os.path.join(path, "run.log"))
     return path
 
 
@@ -137,12 +139,13 @@ def run(main):
 
 # ngspice logs
 
+# the cause first, since an aborted analysis is followed by errors of its own
 FAILURES = (
-    (re.compile(r"^\s*error\b.*$", re.IGNORECASE | re.MULTILINE), "an error"),
-    (re.compile(r"^.*simulation\(s\) aborted.*$", re.IGNORECASE | re.MULTILINE), "an aborted analysis"),
     (re.compile(r"^.*timestep too small.*$", re.IGNORECASE | re.MULTILINE), "a time step too small"),
+    (re.compile(r"^.*simulation\(s\) aborted.*$", re.IGNORECASE | re.MULTILINE), "an aborted analysis"),
+    (re.compile(r"^\s*(?:fatal\s+)?error\b.*$", re.IGNORECASE | re.MULTILINE), "an error"),
 )
-FALLBACK = re.compile(r"^.*transient op started.*$", re.IGNORECASE | re.MULTILINE)
+FALLBACK = re.compile(r"^.*transient op (?:started|finished|failed).*$", re.IGNORECASE | re.MULTILINE)
 
 
 def check_log(text, name, operating_point=True):
@@ -157,3 +160,19 @@ def check_log(text, name, operating_point=True):
         if match:
             raise SimulationError(f"{name}: the operating point did not converge and fell back to "
                                   f"a transient one ('{match.group(0).strip()}')")
+
+
+def check_run(path):
+    """Fails unless the deck's log shows an analysis with no error and no fallen-back operating point."""
+    try:
+        with open(path, errors="replace") as stream:
+            text = stream.read()
+    except FileNotFoundError:
+        raise SimulationError(f"{path}: the ngspice log is missing, so the run can't be checked") from None
+    if not text.strip():
+        raise SimulationError(f"{path}: the ngspice log is empty, so ngspice ran no analysis")
+
+    # a log cut short before the first analysis would pass the checks below
+    if "Doing analysis" not in text:
+        raise SimulationError(f"{path}: ngspice ran no analysis")
+    check_log(text, path)

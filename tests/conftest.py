@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 import sys
 
@@ -58,9 +59,18 @@ def write_raw():
     return write
 
 
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
 @pytest.fixture
 def run_post():
-    def run(script, folder, *options, use_env=True):
+    def run(script, folder, *options, use_env=True, log="run_clean.log"):
+        # every post checks the deck's log first, so the folder it reads gets one from tests/cases
+        # unless the test passes log=None and sets up run.log itself
+        if log is not None:
+            options = list(map(str, options))
+            target = options[options.index("--dir") + 1] if "--dir" in options else folder
+            shutil.copyfile(os.path.join(CASES, log), os.path.join(target, "run.log"))
         environment = dict(os.environ)
         environment.pop("SIGNOFF_DIR", None)
         if use_env:

@@ -8,17 +8,17 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 
-# one D pin of the macro, measured in ngspice at ss, 1.08 V and 85 C as the charge of a full
-# 0 to VDDD edge over the swing (87.2 fF) and rounded up. the top level has no wire estimate on D
-set_load 0.088 [all_outputs]
+# one D pin of the macro at its limit of 10 fF, the charge of a full 0 to VDDD edge over the
+# swing. a row of the macro's sign-off holds every D pin to it at every corner, so no margin is added
+set_load 0.010 [all_outputs]
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # the macro's CLK must be balanced with this block's registers on one clock tree, so its
-# edge is the mean clock arrival at them. D needs no hold and must settle 400 ps after that edge
+# edge is the mean clock arrival at them. D may change from that edge and must settle 550 ps after it
 set outside [at_mean_arrival clk]
-set_output_delay {*}$outside -max [expr {$clk_period - 0.4}] [all_outputs]
+set_output_delay {*}$outside -max [expr {$clk_period - 0.55}] [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 
 # inputs come straight from a user register on the same clock tree, with no logic between.

@@ -17,6 +17,7 @@ module piadac_model #(
   real vdda, vref;
   real rload_p, rload_n;
   real tau_p, tau_n;
+  real t_ins;
   real unit_current [1:UNITS];
   real on_delay [1:CELLS];
   real off_delay [1:CELLS];
@@ -26,9 +27,12 @@ module piadac_model #(
   // each output moves from its start level toward its target
   real start_p, start_n, target_p, target_n, since;
 
+  // CK at the cells
+  logic ck = 1'b0;
+  logic last_ck = 1'b0;
+
   logic [CELLS:1] latched;
   logic [CELLS:1] steered;
-  logic last_clk;
 
   function automatic int owner(input int unit);
     if (unit <= 56) return (unit - 1) / 8 + 1;
@@ -98,7 +102,7 @@ module piadac_model #(
   endtask
 
   // parameter file
-  bit seen_vdda, seen_vref, seen_rload, seen_tau;
+  bit seen_vdda, seen_vref, seen_rload, seen_tau, seen_t_ins;
   bit seen_unit [1:UNITS];
   bit seen_cell [1:CELLS];
 
@@ -139,6 +143,13 @@ module piadac_model #(
         tau_p = first * 1e12;
         tau_n = second * 1e12;
       end
+    end else if (key == "t_ins") begin
+      if ($sscanf(text, "%s %f %s", key, first, extra) != 2 || !finite(first))
+        fail(path, number, text, "expected the keyword and one number");
+      if (first <= 0.0) fail(path, number, text, "insertion delay must be positive");
+      if (seen_t_ins) fail(path, number, text, "duplicated t_ins");
+      seen_t_ins = 1;
+      t_ins = first * 1e12;
     end else if (key == "unit") begin
       if ($sscanf(text, "%s %d %f %s", key, index, first, extra) != 3 || !finite(first))
         fail(path, number, text, "expected 'unit <n> <A>'");
@@ -174,6 +185,7 @@ module piadac_model #(
     seen_vref = 0;
     seen_rload = 0;
     seen_tau = 0;
+    seen_t_ins = 0;
     foreach (seen_unit[n]) seen_unit[n] = 0;
     foreach (seen_cell[k]) seen_cell[k] = 0;
 
@@ -192,6 +204,7 @@ module piadac_model #(
     if (!seen_vref) $fatal(1, "piadac_model: %s has no vref line", path);
     if (!seen_rload) $fatal(1, "piadac_model: %s has no rload line", path);
     if (!seen_tau) $fatal(1, "piadac_model: %s has no tau line", path);
+    if (!seen_t_ins) $fatal(1, "piadac_model: %s has no t_ins line", path);
     foreach (seen_unit[n]) if (!seen_unit[n]) $fatal(1, "piadac_model: %s has no line for unit %0d", path, n);
     foreach (seen_cell[k]) if (!seen_cell[k]) $fatal(1, "piadac_model: %s has no line for cell %0d", path, k);
   endtask
@@ -203,10 +216,11 @@ module piadac_model #(
     rload_n = 200.0;
     tau_p = 60.0;
     tau_n = 60.0;
+    t_ins = 300.0;
     foreach (unit_current[n]) unit_current[n] = 2.0e-3 / UNITS;
     foreach (on_delay[k]) begin
-      on_delay[k] = 280.0;
-      off_delay[k] = 280.0;
+      on_delay[k] = 150.0;
+      off_delay[k] = 150.0;
       conductance[k] = 0.0;
     end
   endtask
@@ -218,7 +232,6 @@ module piadac_model #(
     else load_ideal;
     latched = '0;
     steered = '0;
-    last_clk = clk;
     since = 0.0;
     start_p = 0.0 / 0.0;
     start_n = 0.0 / 0.0;
@@ -226,10 +239,13 @@ module piadac_model #(
     ready = 1;
   end
 
-  // capture at a falling edge of CLK (a 1 to 0 change, not the start from X), each cell
-  // turning after its own on or off delay
-  always @(clk) begin
-    if (ready && last_clk === 1'b1 && clk === 1'b0) begin
+  // CK is CLK inverted and delayed by the insertion, every edge kept
+  always @(clk) if (ready) ck <= #(t_ins) !clk;
+
+  // the master latches close on the code at CK rising (a 0 to 1 change, not one from X), and
+  // each switch pair crosses its own on or off delay later
+  always @(ck) begin
+    if (last_ck === 1'b0 && ck === 1'b1) begin
       logic [CELLS:1] next;
       next = decode(d);
       for (int k = 1; k <= CELLS; k++)
@@ -237,7 +253,7 @@ module piadac_model #(
           steered[k] <= #(next[k] === 1'b1 ? on_delay[k] : off_delay[k]) next[k];
       latched = next;
     end
-    last_clk = clk;
+    last_ck = ck;
   end
 
   always @(steered) if (ready) retarget;

@@ -6,6 +6,7 @@ module piadac_tb;
   localparam int PERIODS = 136;
   localparam int POINTS = 64;
   localparam real LAUNCH = 150.0;
+  localparam int STEP_PERIODS = 4;
 
   logic clk = 1'b0;
   logic [5:0] d;
@@ -14,8 +15,8 @@ module piadac_tb;
   piadac_model #(.REFRESH_STEP(0.0)) dut (.clk(clk), .d(d), .outp(outp), .outn(outn));
 
   string mode, path;
-  int file, tone_bin;
-  real fs, period, hold;
+  int file, tone_bin, first, second;
+  real fs, period, hold, shift;
 
   // the transistor bench's expression and constant, so that both round every code alike
   function automatic logic [5:0] tone_code(input int n);
@@ -52,8 +53,8 @@ module piadac_tb;
     join
   endtask
 
-  // code n launched a quarter hold after the rising edge, captured at the falling edge and read
-  // an eighth of a hold after the next rising edge
+  // code n launched a quarter hold after the rising edge, captured t_ins after the falling edge
+  // and read an eighth of a hold after the next rising edge
   task automatic run_static;
     real slowest, slowest_tau;
     slowest = 0.0;
@@ -62,7 +63,7 @@ module piadac_tb;
       if (dut.off_delay[k] > slowest) slowest = dut.off_delay[k];
     end
     slowest_tau = dut.tau_p > dut.tau_n ? dut.tau_p : dut.tau_n;
-    hold = 2.0 * (slowest + 40.0 * slowest_tau);
+    hold = 2.0 * (dut.t_ins + slowest + 40.0 * slowest_tau);
 
     d = 6'd0;
     fork
@@ -81,8 +82,31 @@ module piadac_tb;
     join
   endtask
 
+  // one code change at a given shift from the second capture instant (CLK falling plus t_ins),
+  // four 1 GS/s periods recorded every picosecond
+  task automatic run_step(input logic [5:0] first, input logic [5:0] second, input real shift);
+    period = 1000.0;
+    d = first;
+    fork
+      for (int n = 0; n < STEP_PERIODS; n++) begin
+        wait_until(n * period);
+        clk = 1'b1;
+        wait_until((n + 0.5) * period);
+        clk = 1'b0;
+      end
+      begin
+        wait_until(1.5 * period + dut.t_ins + shift);
+        d = second;
+      end
+      for (int j = 0; j <= STEP_PERIODS * period; j++) begin
+        wait_until(j);
+        record(j * 1e-12);
+      end
+    join
+  endtask
+
   initial begin
-    if (!$value$plusargs("mode=%s", mode)) $fatal(1, "piadac_tb: no +mode=tone or +mode=static");
+    if (!$value$plusargs("mode=%s", mode)) $fatal(1, "piadac_tb: no +mode=tone, +mode=static or +mode=step");
     if (!$value$plusargs("out=%s", path)) $fatal(1, "piadac_tb: no +out=FILE");
     file = $fopen(path, "w");
     if (file == 0) $fatal(1, "piadac_tb: cannot write '%s'", path);
@@ -96,6 +120,13 @@ module piadac_tb;
       run_tone;
     end else if (mode == "static") begin
       run_static;
+    end else if (mode == "step") begin
+      if (!$value$plusargs("from=%d", first) || !$value$plusargs("to=%d", second)
+          || first < 0 || first > 63 || second < 0 || second > 63)
+        $fatal(1, "piadac_tb: step needs +from=CODE and +to=CODE from 0 to 63");
+      if (!$value$plusargs("shift=%f", shift) || !(shift > -1000.0 && shift < 1000.0))
+        $fatal(1, "piadac_tb: step needs +shift=PS, within a period of the capture");
+      run_step(first, second, shift);
     end else begin
       $fatal(1, "piadac_tb: unknown mode '%s'", mode);
     end

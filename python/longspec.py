@@ -5,6 +5,7 @@ import os
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
+from dataclasses import replace
 
 import numpy as np
 
@@ -164,7 +165,7 @@ def main(argv):
     draws = draw_units(base.units, SIGMA, arguments.samples, SEED)
     for index, units in enumerate(draws, 1):
         path = os.path.join(samples_folder, f"sample_{index:04d}.txt")
-        sample = Params(base.vdda, base.vref, base.rload, base.tau, list(units), base.cells)
+        sample = replace(base, units=list(units))
         write_params(sample, path, comment=f"mismatch sample {index}, seed {SEED}, "
                                           f"sigma(I)/I {SIGMA:.6g} around {params_path or 'ideal values'}")
         tasks.append({"kind": "sample", "sample": index, "params": path})

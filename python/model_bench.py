@@ -63,6 +63,7 @@ def weights(setting):
     return [
         ("weight_error_lsb", error),
         ("weight_error_cell", cell),
+        ("t_ins_ps", result.parameters.t_ins * 1e12),
         ("model_inl_lsb", abs(worst(inl)[1])),
         ("model_dnl_lsb", abs(worst(dnl)[1])),
     ]

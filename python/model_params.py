@@ -248,12 +248,13 @@ def code_function(codes):
 
 def delays_body():
     switches = [f"sw{k}" for k in range(1, CELLS + 1)] + [f"swb{k}" for k in range(1, CELLS + 1)]
+    clocks = [f"ck{k}" for k in range(1, CELLS + 1)]
     lines = [f".param fs={1 / PERIOD:.6g} clkon=1", code_function(DELAY_CODES), resolve_includes(HARNESS)]
-    lines.append(".save v(clk) v(vddd) " + " ".join(f"v(xdut.{name})" for name in switches))
+    lines.append(".save v(clk) v(vddd) " + " ".join(f"v(xdut.{name})" for name in clocks + switches))
     lines += [".option method=gear reltol=1e-3", ".control", "set num_threads=1",
               f"tran 2p {(len(DELAY_CODES) - 0.5) * PERIOD:.6g} 0 20p"]
-    lines += [f"let {name} = v(xdut.{name})" for name in switches]
-    lines += ["write delays.raw clk vddd " + " ".join(switches), ".endc"]
+    lines += [f"let {name} = v(xdut.{name})" for name in clocks + switches]
+    lines += ["write delays.raw clk vddd " + " ".join(clocks + switches), ".endc"]
     return "\n".join(lines)
 
 
@@ -372,32 +373,49 @@ def single_pole(frequency, impedance, where="response"):
     return tau, float(resistance), departure
 
 
-def cell_delays(t, clock, vddd, switches, codes=DELAY_CODES, period=PERIOD):
-    """(on delays, off delays) of each cell, from the falling CLK edge at the pin (VDDD/2) that
-    latched the new code to the switch-pair crossing."""
-    falling = crossings(t, clock, np.asarray(vddd) / 2, -1)
+def falling_edge(falling, nominal, period):
+    edge = falling[np.abs(falling - nominal) < period / 4]
+    if edge.size != 1:
+        raise ValueError(f"{edge.size} falling CLK edges near {nominal:.6g} s, expected one")
+    return float(edge[0])
+
+
+def cell_delays(t, clock, vddd, clocks, switches, codes=DELAY_CODES, period=PERIOD):
+    """(on delays, off delays, insertions) of each cell at every switching step: the insertion from
+    the falling CLK edge at the pin that starts the capture to the next rising edge of the cell's own
+    CK, and the delay from that CK edge to the switch-pair crossing, every edge at VDDD/2."""
+    threshold = np.asarray(vddd) / 2
+    falling = crossings(t, clock, threshold, -1)
+    # the cells leave their start-up state on the first code, so crossings count from the
+    # capture of the second
+    start = falling_edge(falling, 1.5 * period, period)
     delays = []
-    for cell, (sw, swb) in enumerate(switches):
-        events = pair_crossings(t, sw, swb)
+    for cell, (ck, (sw, swb)) in enumerate(zip(clocks, switches)):
+        rising = crossings(t, ck, threshold, 1)
+        events = [event for event in pair_crossings(t, sw, swb) if event[0] > start]
         steps = switching_steps(codes, cell)
         found = [direction for _, direction in events]
         wanted = [direction for _, direction in steps]
         if found != wanted:
             raise ValueError(f"cell {cell + 1} switched {found}, the codes ask for {wanted}")
-        on, off = [], []
+        on, off, insertions = [], [], []
         for (step, direction), (time, _) in zip(steps, events):
-            # code step + 1 is launched in period step + 1 and latched at its falling edge
-            nominal = (step + 1.5) * period
-            edge = falling[np.abs(falling - nominal) < period / 4]
-            if edge.size != 1:
-                raise ValueError(f"{edge.size} falling CLK edges near {nominal:.6g} s, expected one")
-            delay = time - edge[0]
-            if not 0 < delay < period:
-                raise ValueError(f"cell {cell + 1} crosses {delay:.6g} s after the falling CLK edge at {edge[0]:.6g} s")
+            # code step + 1 is launched in period step + 1 and captured after its falling edge
+            edge = falling_edge(falling, (step + 1.5) * period, period)
+            capture = rising[(rising > edge) & (rising < edge + period)]
+            if not capture.size:
+                raise ValueError(f"CK of cell {cell + 1} does not rise within a period of the falling CLK "
+                                 f"edge at {edge:.6g} s")
+            delay = time - capture[0]
+            # the de-glitch latch passes only while CK is high
+            if not 0 < delay < period / 2:
+                raise ValueError(f"cell {cell + 1} crosses {delay:.6g} s after its CK rose at {capture[0]:.6g} s, "
+                                 f"not within the half period that CK is high")
+            insertions.append(capture[0] - edge)
             (on if direction > 0 else off).append(delay)
         if not on or not off:
             raise ValueError(f"cell {cell + 1} does not turn both on and off in the codes")
-        delays.append((on, off))
+        delays.append((on, off, insertions))
     return delays
 
 
@@ -407,6 +425,7 @@ def cell_delays(t, clock, vddd, switches, codes=DELAY_CODES, period=PERIOD):
 class Characterisation:
     parameters: Params
     currents: list
+    insertions: list
     log: list
 
 
@@ -448,19 +467,25 @@ def characterise(setting):
         raise ValueError(f"delays run wrote {len(plots)} plots, expected one")
     plot = plots[0]
     t = np.real(vector(plot, "time"))
+    clocks = [np.real(vector(plot, f"ck{k}")) for k in range(1, CELLS + 1)]
     switches = [(np.real(vector(plot, f"sw{k}")), np.real(vector(plot, f"swb{k}"))) for k in range(1, CELLS + 1)]
-    delays = cell_delays(t, np.real(vector(plot, "clk")), np.real(vector(plot, "vddd")), switches)
-    log.append(f"delays from the falling CLK edge at the pin to the switch-pair crossing, codes {DELAY_CODES}")
+    delays = cell_delays(t, np.real(vector(plot, "clk")), np.real(vector(plot, "vddd")), clocks, switches)
+    insertions = [value for _, _, values in delays for value in values]
+    t_ins = float(np.mean(insertions))
+    log.append(f"insertion from the falling CLK edge at the pin to CK rising at each cell: {t_ins * 1e12:.4g} ps "
+               f"({len(insertions)} edges, {min(insertions) * 1e12:.4g} to {max(insertions) * 1e12:.4g} ps)")
+    log.append(f"delays from CK rising at the cell to the switch-pair crossing, codes {DELAY_CODES}")
     cells = []
-    for k, ((on, off), g) in enumerate(zip(delays, conductances), 1):
+    for k, ((on, off, own), g) in enumerate(zip(delays, conductances), 1):
         cells.append((float(np.mean(on)), float(np.mean(off)), g))
         log.append(f"  cell {k}: on {np.mean(on) * 1e12:.4g} ps ({len(on)} edges, spread {np.ptp(on) * 1e12:.2g} ps), "
-                   f"off {np.mean(off) * 1e12:.4g} ps ({len(off)} edges, spread {np.ptp(off) * 1e12:.2g} ps)")
+                   f"off {np.mean(off) * 1e12:.4g} ps ({len(off)} edges, spread {np.ptp(off) * 1e12:.2g} ps), "
+                   f"insertion {np.mean(own) * 1e12:.4g} ps")
 
-    parameters = Params(setting.vdda, VREF, tuple(r for r, _ in resistances), tuple(taus),
-                        list(unit_currents([high for high, _ in currents])), cells)
+    parameters = Params(vdda=setting.vdda, vref=VREF, rload=tuple(r for r, _ in resistances), tau=tuple(taus),
+                        t_ins=t_ins, units=list(unit_currents([high for high, _ in currents])), cells=cells)
     check_params(parameters)
-    return Characterisation(parameters, [high for high, _ in currents], log)
+    return Characterisation(parameters, [high for high, _ in currents], insertions, log)
 
 
 def characterise_into(setting, name="model_params.txt"):
@@ -491,6 +516,8 @@ def main(argv):
         ("rload_outn_ohm", parameters.rload[1]),
         ("tau_outp_ps", parameters.tau[0] * 1e12),
         ("tau_outn_ps", parameters.tau[1] * 1e12),
+        ("t_ins_ps", parameters.t_ins * 1e12),
+        ("t_ins_spread_ps", float(np.ptp(result.insertions)) * 1e12),
         ("delay_min_ps", min(delays) * 1e12),
         ("delay_max_ps", max(delays) * 1e12),
     ]

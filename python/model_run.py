@@ -28,6 +28,9 @@ MEASURED = 128
 POINTS = 32
 RECORD_POINTS = 64
 
+# the step record, every picosecond of four periods
+STEP_POINTS = 4001
+
 
 class ModelError(RuntimeError):
     pass
@@ -39,12 +42,13 @@ class Params:
     vref: float = 1.0
     rload: tuple = (200.0, 200.0)
     tau: tuple = (60e-12, 60e-12)
+    t_ins: float = 300e-12
     units: list = field(default_factory=lambda: [2.0e-3 / UNITS] * UNITS)
-    cells: list = field(default_factory=lambda: [(280e-12, 280e-12, 0.0)] * CELLS)
+    cells: list = field(default_factory=lambda: [(150e-12, 150e-12, 0.0)] * CELLS)
 
 
 def check_params(params):
-    numbers = [params.vdda, params.vref, *params.rload, *params.tau, *params.units]
+    numbers = [params.vdda, params.vref, *params.rload, *params.tau, params.t_ins, *params.units]
     numbers += [value for cell in params.cells for value in cell]
     if len(params.rload) != 2 or len(params.tau) != 2:
         raise ValueError("rload and tau need one value for OUTP and one for OUTN")
@@ -55,8 +59,8 @@ def check_params(params):
     if not all(math.isfinite(value) for value in numbers):
         raise ValueError("a parameter is not finite")
     if not (params.vdda > 0 and params.vref > 0 and min(params.rload) > 0 and min(params.tau) > 0
-            and min(params.units) > 0):
-        raise ValueError("vdda, vref, rload, tau and every unit current must be positive")
+            and params.t_ins > 0 and min(params.units) > 0):
+        raise ValueError("vdda, vref, rload, tau, t_ins and every unit current must be positive")
     if any(min(on, off) <= 0 for on, off, _ in params.cells):
         raise ValueError("every cell delay must be positive")
     if any(g < 0 for _, _, g in params.cells):
@@ -73,6 +77,7 @@ def format_params(params, comment=None):
         f"vref {params.vref:.17g}",
         f"rload {params.rload[0]:.17g} {params.rload[1]:.17g}",
         f"tau {params.tau[0]:.17g} {params.tau[1]:.17g}",
+        f"t_ins {params.t_ins:.17g}",
     ]
     lines += [f"unit {n} {current:.17g}" for n, current in enumerate(params.units, 1)]
     lines += [f"cell {k} {on:.17g} {off:.17g} {g:.17g}" for k, (on, off, g) in enumerate(params.cells, 1)]
@@ -87,7 +92,7 @@ def write_params(params, path, comment=None):
 
 def read_params(path):
     """Strict reader of the model's parameter file, with the same rules as the model's own loader."""
-    shapes = {"vdda": 1, "vref": 1, "rload": 2, "tau": 2, "unit": 2, "cell": 4}
+    shapes = {"vdda": 1, "vref": 1, "rload": 2, "tau": 2, "t_ins": 1, "unit": 2, "cell": 4}
     found = {}
     units = {}
     cells = {}
@@ -122,7 +127,7 @@ def read_params(path):
                     raise ValueError(f"{where}: duplicated {key}")
                 found[key] = values
 
-    for key in ("vdda", "vref", "rload", "tau"):
+    for key in ("vdda", "vref", "rload", "tau", "t_ins"):
         if key not in found:
             raise ValueError(f"{path}: no {key} line")
         if min(found[key]) <= 0:
@@ -140,6 +145,7 @@ def read_params(path):
         vref=found["vref"][0],
         rload=tuple(found["rload"]),
         tau=tuple(found["tau"]),
+        t_ins=found["t_ins"][0],
         units=[units[n][0] for n in range(1, UNITS + 1)],
         cells=[tuple(cells[k]) for k in range(1, CELLS + 1)],
     )
@@ -241,6 +247,19 @@ def static(params, folder):
     if not np.array_equal(table[:, 0], np.arange(CODES)):
         raise ModelError("static record does not list codes 0 to 63 in order")
     return table[:, 2] - table[:, 1]
+
+
+def step(params, first, second, shift, folder):
+    """Differential output outn - outp at every picosecond of four 1 GS/s periods, the code moving
+    from first to second shift seconds after the second capture instant (CLK falling plus t_ins)."""
+    for code in (first, second):
+        if int(code) != code or not 0 <= code < CODES:
+            raise ValueError(f"code {code} is outside 0 to 63")
+    if not math.isfinite(shift):
+        raise ValueError(f"shift {shift} is not a number")
+    table = simulate(folder, params, ["+mode=step", f"+from={int(first)}", f"+to={int(second)}",
+                                      f"+shift={shift * 1e12:.17g}"], "step.txt", STEP_POINTS)
+    return table[:, 0], table[:, 2] - table[:, 1]
 
 
 def resampled(t, vdiff, fs):

@@ -70,7 +70,8 @@ module piadac_frontend_tb;
         expected_known <= 1'b1;
     end
 
-    // model output, settled for most of a period, against the reference code of one falling edge earlier
+    // model output at each falling edge, against the reference code of one falling edge earlier,
+    // which the model captured t_ins after that edge
     logic [5:0] captured;
     logic captured_known = 1'b0;
 

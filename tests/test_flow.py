@@ -121,8 +121,9 @@ def test_sdc_keeps_the_data_window():
     assert value(rf"^set clk_period {number}$") == 1.0
     assert value(rf"^set_timing_derate -early {number}$") <= 0.95
     assert value(rf"^set_timing_derate -late {number}$") >= 1.05
-    assert value(rf"^set_load {number} \[all_outputs\]$") >= 0.0872
+    # the macro's limit for a D pin is 10 fF, and D must settle 550 ps after the edge
+    assert value(rf"^set_load {number} \[all_outputs\]$") >= 0.010
     assert re.search(r"^set outside \[at_mean_arrival clk\]$", text, re.MULTILINE)
     assert value(rf"^set_output_delay \{{\*\}}\$outside -max \[expr \{{\$clk_period - {number}\}}\] "
-                 rf"\[all_outputs\]$") <= 0.4
+                 rf"\[all_outputs\]$") <= 0.55
     assert value(rf"^set_output_delay \{{\*\}}\$outside -min {number} \[all_outputs\]$") <= 0.0

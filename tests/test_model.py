@@ -7,12 +7,13 @@ import pytest
 
 from linearity import inl_dnl, worst
 from longspec import draw_units, lowest, yields
-from model_run import ModelError, Params, measure_tone, read_params, read_table, static, tone, write_params
+from model_run import ModelError, Params, measure_tone, read_params, read_table, static, step, tone, write_params
 from spectrum import resample, sfdr
 from switching import WEIGHTS, cell_states
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
+IDEAL = os.path.join(CASES, "model_ideal.txt")
 UNIT = 2.0e-3 / 63
 PERIOD = 1e-9
 
@@ -51,9 +52,9 @@ def spectrum(t, vdiff):
     return 2 * np.abs(np.fft.rfft(samples)) / samples.size
 
 
-def single_pole(t, cells, tau=60e-12):
-    """outn - outp of the tone from the decoder map, each cell turning at the falling edge plus its
-    own on or off delay, every cell toward OUTN at the start."""
+def single_pole(t, cells, tau=60e-12, t_ins=300e-12):
+    """outn - outp of the tone from the decoder map, each cell turning at the falling edge plus the
+    insertion plus its own on or off delay, every cell toward OUTN at the start."""
     vdiff = np.full(t.size, -0.4)
     codes = tone_codes(np.arange(136))
     for k, ((on, off, _), weight) in enumerate(zip(cells, WEIGHTS)):
@@ -61,7 +62,7 @@ def single_pole(t, cells, tau=60e-12):
         for n, code in enumerate(codes):
             new = cell_states(code)[k]
             if new != state:
-                elapsed = t - (n + 0.5) * PERIOD - (on if new else off)
+                elapsed = t - (n + 0.5) * PERIOD - t_ins - (on if new else off)
                 jump = (1 if new else -1) * 2 * 200 * weight * UNIT
                 vdiff += np.where(elapsed >= 0, jump * (1 - np.exp(-np.maximum(elapsed, 0) / tau)), 0)
                 state = new
@@ -75,9 +76,30 @@ def test_ideal_tone_is_an_exact_single_pole(ideal_tone):
 
 def test_cell_delays(folder, tmp_path):
     # unequal delays for every cell and direction, so that a swapped pair or map entry shows
-    cells = [((200 + 10 * k) * 1e-12, (330 - 13 * k) * 1e-12, 0.0) for k in range(1, 11)]
-    t, vdiff = tone(params_file(tmp_path, "delays.txt", cells=cells, tau=(45e-12, 45e-12)), 1e9, 61, folder)
-    assert np.max(np.abs(vdiff - single_pole(t, cells, 45e-12))) < 1e-9
+    cells = [((100 + 10 * k) * 1e-12, (230 - 13 * k) * 1e-12, 0.0) for k in range(1, 11)]
+    path = params_file(tmp_path, "delays.txt", cells=cells, tau=(45e-12, 45e-12), t_ins=380e-12)
+    t, vdiff = tone(path, 1e9, 61, folder)
+    assert np.max(np.abs(vdiff - single_pole(t, cells, 45e-12, 380e-12))) < 1e-9
+
+
+@pytest.mark.parametrize("first, second, delay", [(0, 63, 130e-12), (63, 0, 210e-12)])
+def test_capture_at_falling_edge_plus_insertion(folder, tmp_path, first, second, delay):
+    # CLK falls at 1500 ps, so the capture instant is 1820 ps; a change 1 ps before it turns the
+    # output one delay later, and one 1 ps after it waits a period for the next capture
+    path = params_file(tmp_path, "capture.txt", t_ins=320e-12, tau=(1e-15, 1e-15),
+                       cells=[(130e-12, 210e-12, 0.0)] * 10)
+    before, after = 0.4 * (1 if first else -1), 0.4 * (1 if second else -1)
+    for shift, turn in ((-1e-12, 1820e-12 + delay), (1e-12, 2820e-12 + delay)):
+        t, vdiff = step(path, first, second, shift, folder)
+        assert np.all(np.abs(vdiff[(t > 1.2e-9) & (t < turn - 1e-12)] - before) < 1e-9)
+        assert np.all(np.abs(vdiff[t > turn + 1e-12] - after) < 1e-9)
+
+
+def test_step_arguments(folder):
+    with pytest.raises(ValueError, match="code 64"):
+        step(None, 0, 64, 0.0, folder)
+    with pytest.raises(ModelError, match="shift"):
+        step(None, 0, 63, -1.2e-9, folder)
 
 
 def test_ideal_sfdr(ideal_tone):
@@ -88,7 +110,7 @@ def test_ideal_sfdr(ideal_tone):
     assert result.spur_bin == 21
 
     # read once a period, settled, 30 ps before the next code turns, the same record gives the sampled figure
-    once = np.interp((np.arange(7, 135) + 1) * PERIOD + 750e-12, t, vdiff)
+    once = np.interp((np.arange(7, 135) + 1) * PERIOD + 920e-12, t, vdiff)
     assert sfdr(once, 128, 61).sfdr_db == pytest.approx(46.4, abs=0.1)
 
 
@@ -99,7 +121,7 @@ def test_zero_order_hold(folder, tmp_path):
 
 
 def test_ideal_file_is_the_ideal_model(folder, ideal_tone):
-    path = os.path.join(CASES, "model_params_ideal.txt")
+    path = IDEAL
     t, vdiff = tone(path, 1e9, 61, folder)
     assert np.array_equal(t, ideal_tone[0])
     assert np.max(np.abs(vdiff - ideal_tone[1])) < 1e-12
@@ -165,13 +187,39 @@ def test_skewed_cell_is_an_even_order_error(folder, tmp_path, ideal_tone):
     assert every.spur_bin == 6 and every.sfdr_db < base - 3
 
 
-@pytest.mark.parametrize("name, words", [
-    ("garbled", "line 22: expected 'unit <n> <A>'"),
-    ("missing_unit", "no line for unit 40"),
-    ("duplicated_cell", "line 78: duplicated cell"),
+def edited(tmp_path, number, line):
+    """The ideal case file with its line number replaced by line (removed for None, added at the end
+    for a number past the last)."""
+    lines = open(IDEAL).read().splitlines()
+    if number > len(lines):
+        lines.append(line)
+    elif line is None:
+        del lines[number - 1]
+    else:
+        lines[number - 1] = line
+    path = tmp_path / "edited.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def test_ideal_case_file_layout():
+    lines = open(IDEAL).read().splitlines()
+    assert lines[5] == "t_ins 3e-10"
+    assert lines[22].startswith("unit 17 ") and lines[45].startswith("unit 40 ") and lines[72].startswith("cell 4 ")
+    assert len(lines) == 79
+
+
+@pytest.mark.parametrize("number, line, words", [
+    (23, "unit 17 3.1746e-5 A", "line 23: expected 'unit <n> <A>'"),
+    (46, None, "no line for unit 40"),
+    (80, "cell 4 1.5e-10 1.5e-10 0", "line 80: duplicated cell"),
+    (6, None, "no t_ins line"),
+    (80, "t_ins 3e-10", "line 80: duplicated t_ins"),
+    (6, "t_ins 300 ps", "line 6: expected the keyword and one number"),
+    (6, "t_ins -3e-10", "line 6: insertion delay must be positive"),
 ])
-def test_bad_parameter_file(folder, name, words):
-    path = os.path.join(CASES, f"model_params_{name}.txt")
+def test_bad_parameter_file(folder, tmp_path, number, line, words):
+    path = edited(tmp_path, number, line)
     with pytest.raises(ModelError, match=words):
         static(path, folder)
     with pytest.raises(ValueError):
@@ -184,11 +232,12 @@ def test_missing_parameter_file(folder, tmp_path):
 
 
 def test_parameter_round_trip(tmp_path):
-    params = Params(units=list(draw_units([UNIT] * 63, 0.01, 1, 5)[0]), cells=with_cell(9, 1e-10, 2e-10, 3e-6))
+    params = Params(units=list(draw_units([UNIT] * 63, 0.01, 1, 5)[0]), cells=with_cell(9, 1e-10, 2e-10, 3e-6),
+                    t_ins=4.1e-10)
     path = tmp_path / "trip.txt"
     write_params(params, path, comment="two lines\nof comment")
     assert read_params(path) == params
-    assert read_params(os.path.join(CASES, "model_params_ideal.txt")) == Params()
+    assert read_params(IDEAL) == Params()
 
 
 @pytest.mark.parametrize("text, words", [
@@ -214,17 +263,17 @@ def test_tone_arguments(folder):
         tone(None, -1e9, 61, folder)
 
 
-def test_command_line(folder):
+def test_command_line(folder, tmp_path):
     script = os.path.join(ROOT, "python", "model_run.py")
     result = subprocess.run([sys.executable, script, "tone", "--folder", folder],
                             capture_output=True, text=True, check=True)
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["model_sfdr_db"]) == pytest.approx(43.05, abs=0.02)
 
-    garbled = os.path.join(CASES, "model_params_garbled.txt")
+    garbled = edited(tmp_path, 23, "unit 17 3.1746e-5 A")
     result = subprocess.run([sys.executable, script, "static", "--folder", folder, "--params", garbled],
                             capture_output=True, text=True)
-    assert result.returncode != 0 and "line 22" in result.stderr and not result.stdout
+    assert result.returncode != 0 and "line 23" in result.stderr and not result.stdout
 
 
 def test_lowest_in_both_orders():

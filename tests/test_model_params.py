@@ -9,7 +9,7 @@ from conftest import PYTHON, ROOT, raw_text
 import model_bench
 import model_run
 from model_params import (DELAY_CODES, HARNESS, TOP, UNIT_CURRENT, VLOW, VREF, cell_delays, cell_table,
-                          check_log, code_function, deck_body, load_resistance, output_elements,
+                          check_log, code_function, deck_body, delays_body, load_resistance, output_elements,
                           read_text, resolve_includes, setting_from, single_pole, unit_currents, weight_error)
 from model_run import Params, format_params, write_params
 from rawfile import read_raw
@@ -21,9 +21,9 @@ VDDD = 1.2
 
 
 def parameters(**changes):
-    values = dict(vdda=1.2, vref=1.0, rload=(200.0, 201.0), tau=(60e-12, 61e-12),
+    values = dict(vdda=1.2, vref=1.0, rload=(200.0, 201.0), tau=(60e-12, 61e-12), t_ins=310e-12,
                   units=[UNIT_CURRENT * (1 + n / 1000) for n in range(1, 64)],
-                  cells=[(280e-12 + k * 1e-12, 290e-12 + k * 1e-12, k * 1e-7) for k in range(1, 11)])
+                  cells=[(140e-12 + k * 1e-12, 150e-12 + k * 1e-12, k * 1e-7) for k in range(1, 11)])
     values.update(changes)
     return Params(**values)
 
@@ -34,12 +34,13 @@ def test_format_known_lines():
     lines = format_params(parameters(), "corner tt").splitlines()
     assert lines[:4] == ["# corner tt", "vdda 1.2", "vref 1", "rload 200 201"]
     assert [float(word) for word in lines[4].split()[1:]] == [60e-12, 61e-12]
-    assert lines[5].split()[:2] == ["unit", "1"]
-    assert float(lines[5].split()[2]) == UNIT_CURRENT * 1.001
-    assert float(lines[67].split()[2]) == UNIT_CURRENT * 1.063
-    assert [float(word) for word in lines[68].split()[1:]] == pytest.approx([1, 281e-12, 291e-12, 1e-7], rel=1e-15)
-    assert [float(word) for word in lines[-1].split()[1:]] == pytest.approx([10, 290e-12, 300e-12, 1e-6], rel=1e-15)
-    assert len(lines) == 1 + 4 + 63 + 10
+    assert lines[5].split()[0] == "t_ins" and float(lines[5].split()[1]) == 310e-12
+    assert lines[6].split()[:2] == ["unit", "1"]
+    assert float(lines[6].split()[2]) == UNIT_CURRENT * 1.001
+    assert float(lines[68].split()[2]) == UNIT_CURRENT * 1.063
+    assert [float(word) for word in lines[69].split()[1:]] == pytest.approx([1, 141e-12, 151e-12, 1e-7], rel=1e-15)
+    assert [float(word) for word in lines[-1].split()[1:]] == pytest.approx([10, 150e-12, 160e-12, 1e-6], rel=1e-15)
+    assert len(lines) == 1 + 5 + 63 + 10
 
 
 def test_written_file_reads_back_in_the_model_reader(tmp_path):
@@ -48,17 +49,20 @@ def test_written_file_reads_back_in_the_model_reader(tmp_path):
     read = model_run.read_params(str(path))
     assert read.rload == (200.0, 201.0)
     assert read.tau == pytest.approx((60e-12, 61e-12), rel=1e-9)
+    assert read.t_ins == pytest.approx(310e-12, rel=1e-9)
     assert read.units[8] == pytest.approx(UNIT_CURRENT * 1.009, rel=1e-9)
-    assert read.cells[9] == pytest.approx((290e-12, 300e-12, 1e-6), rel=1e-9)
+    assert read.cells[9] == pytest.approx((150e-12, 160e-12, 1e-6), rel=1e-9)
 
 
 @pytest.mark.parametrize("changes, words", [
     (dict(units=[UNIT_CURRENT] * 62), "62 unit currents"),
-    (dict(cells=[(280e-12, 280e-12, 0.0)] * 9), "10 cells"),
+    (dict(cells=[(150e-12, 150e-12, 0.0)] * 9), "10 cells"),
     (dict(tau=(60e-12, float("nan"))), "not finite"),
+    (dict(t_ins=float("inf")), "not finite"),
     (dict(rload=(200.0, -200.0)), "positive"),
-    (dict(cells=[(280e-12, 0.0, 0.0)] * 10), "delay"),
-    (dict(cells=[(280e-12, 280e-12, -1e-9)] * 10), "conductance is negative"),
+    (dict(t_ins=0.0), "t_ins .* must be positive"),
+    (dict(cells=[(150e-12, 0.0, 0.0)] * 10), "delay"),
+    (dict(cells=[(150e-12, 150e-12, -1e-9)] * 10), "conductance is negative"),
 ])
 def test_writer_refuses_bad_parameters(tmp_path, changes, words):
     with pytest.raises(ValueError, match=words):
@@ -278,62 +282,112 @@ def ramp_wave(t, times, levels, first, width):
     return wave
 
 
-def delay_record(on, off):
+def delay_record(on, off, insertions=None):
+    """CLK at the pin crossing VDDD/2 25 ps after each edge of its source, each cell's CK the inverse
+    of CLK its own insertion later, and each switch pair crossing its on or off delay after CK rises;
+    both gates of every pair start high and chatter about each other until the first code settles."""
+    insertions = insertions or [300e-12] * 10
     t = np.arange(0, 11.5e-9, 0.5e-12)
-    # CLK at the pin crosses VDDD/2 25 ps after each edge of its source
     edges = sorted([n * PERIOD + 25e-12 for n in range(12)] + [(n + 0.5) * PERIOD + 25e-12 for n in range(12)])
     clock = ramp_wave(t, edges, [VDDD * (k % 2 == 0) for k in range(len(edges))], 0.0, 50e-12)
-    switches = []
+    clocks, switches = [], []
     for cell in range(10):
+        clocks.append(ramp_wave(t, [edge + insertions[cell] for edge in edges],
+                                [VDDD * (k % 2 == 1) for k in range(len(edges))], VDDD, 50e-12))
         states = [cell_states(code)[cell] for code in DELAY_CODES]
-        times, levels = [], []
+        times, levels = [0.6e-9 + insertions[cell]], [VDDD * states[0]]
         for step, (old, new) in enumerate(zip(states, states[1:])):
             if new != old:
-                times.append((step + 1.5) * PERIOD + 25e-12 + (on[cell] if new else off[cell]))
+                times.append((step + 1.5) * PERIOD + 25e-12 + insertions[cell] + (on[cell] if new else off[cell]))
                 levels.append(VDDD * new)
-        sw = ramp_wave(t, times, levels, VDDD * states[0], 20e-12)
-        switches.append((sw, VDDD - sw))
-    return t, clock, np.full_like(t, VDDD), switches
+        sw = ramp_wave(t, times, levels, VDDD, 20e-12)
+        swb = np.where(t < 0.5e-9, sw + 1e-3 * np.sin(t / 20e-12), VDDD - sw)
+        switches.append((sw, swb))
+    return t, clock, np.full_like(t, VDDD), clocks, switches
 
 
 def test_cell_delays_on_and_off_apart():
-    on = [300e-12 + k * 2e-12 for k in range(10)]
-    off = [330e-12 - k * 3e-12 for k in range(10)]
-    delays = cell_delays(*delay_record(on, off))
-    for cell, (ons, offs) in enumerate(delays):
+    on = [100e-12 + k * 2e-12 for k in range(10)]
+    off = [230e-12 - k * 3e-12 for k in range(10)]
+    insertions = [290e-12 + k * 4e-12 for k in range(10)]
+    delays = cell_delays(*delay_record(on, off, insertions))
+    for cell, (ons, offs, own) in enumerate(delays):
         assert ons == pytest.approx([on[cell]] * len(ons), abs=0.2e-12)
         assert offs == pytest.approx([off[cell]] * len(offs), abs=0.2e-12)
+        assert own == pytest.approx([insertions[cell]] * (len(ons) + len(offs)), abs=0.2e-12)
     assert len(delays[3][0]) == 4 and len(delays[0][0]) == 2
 
 
 def test_cell_delays_swapped_edges_are_read_as_measured():
     # cell 4 turning on late and off early, then the reverse: each direction keeps its own delay
-    on, off = [300e-12] * 10, [300e-12] * 10
-    on[3], off[3] = 320e-12, 290e-12
+    on, off = [150e-12] * 10, [150e-12] * 10
+    on[3], off[3] = 170e-12, 140e-12
     first = cell_delays(*delay_record(on, off))[3]
     second = cell_delays(*delay_record(off, on))[3]
-    assert np.mean(first[0]) == pytest.approx(320e-12, abs=0.2e-12)
-    assert np.mean(first[1]) == pytest.approx(290e-12, abs=0.2e-12)
-    assert np.mean(second[0]) == pytest.approx(290e-12, abs=0.2e-12)
-    assert np.mean(second[1]) == pytest.approx(320e-12, abs=0.2e-12)
+    assert np.mean(first[0]) == pytest.approx(170e-12, abs=0.2e-12)
+    assert np.mean(first[1]) == pytest.approx(140e-12, abs=0.2e-12)
+    assert np.mean(second[0]) == pytest.approx(140e-12, abs=0.2e-12)
+    assert np.mean(second[1]) == pytest.approx(170e-12, abs=0.2e-12)
+
+
+def test_cell_delays_insertion_and_delay_apart():
+    # the same crossings with the insertion and the delay traded: the split must follow CK
+    late = cell_delays(*delay_record([100e-12] * 10, [100e-12] * 10, [400e-12] * 10))[0]
+    early = cell_delays(*delay_record([250e-12] * 10, [250e-12] * 10, [250e-12] * 10))[0]
+    assert late[0] == pytest.approx([100e-12] * 2, abs=0.2e-12)
+    assert late[2] == pytest.approx([400e-12] * 4, abs=0.2e-12)
+    assert early[0] == pytest.approx([250e-12] * 2, abs=0.2e-12)
+    assert early[2] == pytest.approx([250e-12] * 4, abs=0.2e-12)
 
 
 def test_cell_delays_inverted_cell_fails():
-    t, clock, vddd, switches = delay_record([300e-12] * 10, [300e-12] * 10)
+    t, clock, vddd, clocks, switches = delay_record([150e-12] * 10, [150e-12] * 10)
     sw, swb = switches[6]
     switches[6] = (swb, sw)
     with pytest.raises(ValueError, match="cell 7 switched"):
-        cell_delays(t, clock, vddd, switches)
+        cell_delays(t, clock, vddd, clocks, switches)
 
 
 def test_cell_delays_missing_clock_edge():
-    t, clock, vddd, switches = delay_record([300e-12] * 10, [300e-12] * 10)
+    t, clock, vddd, clocks, switches = delay_record([150e-12] * 10, [150e-12] * 10)
     clock = np.where((t > 2.4e-9) & (t < 3.1e-9), VDDD, clock)
     with pytest.raises(ValueError, match="0 falling CLK edges near 2.5e-09"):
-        cell_delays(t, clock, vddd, switches)
+        cell_delays(t, clock, vddd, clocks, switches)
+
+
+def test_cell_delays_stopped_ck_fails():
+    t, clock, vddd, clocks, switches = delay_record([150e-12] * 10, [150e-12] * 10)
+    clocks[4] = np.where(t > 2.0e-9, 0.0, clocks[4])
+    with pytest.raises(ValueError, match="CK of cell 5 does not rise within a period"):
+        cell_delays(t, clock, vddd, clocks, switches)
+
+
+def test_cell_delays_crossing_before_ck_fails():
+    # CK of cell 2 delayed past its crossings
+    t, clock, vddd, clocks, switches = delay_record([150e-12] * 10, [150e-12] * 10)
+    clocks[1] = np.interp(t - 200e-12, t, clocks[1], left=VDDD)
+    with pytest.raises(ValueError, match="cell 2 crosses -5e-11 s after its CK rose"):
+        cell_delays(t, clock, vddd, clocks, switches)
+
+
+def test_cell_delays_crossing_after_ck_falls_fails():
+    on = [150e-12] * 10
+    on[1] = 600e-12
+    with pytest.raises(ValueError, match="cell 2 crosses 6e-10 s after its CK rose .* half period"):
+        cell_delays(*delay_record(on, [150e-12] * 10))
 
 
 # decks
+
+def test_delays_deck_saves_every_cell_clock():
+    text = delays_body()
+    save = next(line for line in text.splitlines() if line.startswith(".save"))
+    write = next(line for line in text.splitlines() if line.startswith("write"))
+    for k in range(1, 11):
+        assert f"v(xdut.ck{k})" in save.split() and f"let ck{k} = v(xdut.ck{k})" in text
+        assert f"ck{k}" in write.split() and f"sw{k}" in write.split() and f"swb{k}" in write.split()
+    assert "tran 2p 1.15e-08 0 20p" in text
+
 
 def test_code_function_flat_sum():
     text = code_function([0, 63, 0, 31])

@@ -85,7 +85,10 @@ def margins(path, launch, period, codes):
     clk_rise = crossings(t, clk - level, 0.0, 1)
     clk_fall = crossings(t, clk - level, 0.0, -1)
     # codes up to the last one that moves a cell, since the record may end before the others are taken
-    count = 1 + max(step + 1 for cell in range(10) for step, _ in switching_steps(codes, cell))
+    moved = [step + 1 for cell in range(10) for step, _ in switching_steps(codes, cell)]
+    if not moved:
+        raise ValueError(f"the codes {codes} switch no cell")
+    count = 1 + max(moved)
     rises = [first_after(clk_rise, k * period - period / 4, period / 2, f"rising CLK edge of code {k}")
              for k in range(count)]
     falls = [first_after(clk_fall, rise, period, f"falling CLK edge of code {k}")

@@ -91,164 +91,282 @@ def test_group_skew_sign_and_weights():
         group_skew([], [], off, [8, 7])
 
 
+# synthetic records, built in ps on a 1 ps grid so that every edge corner is a sample
+
+def pwl(t, middles, width, start=0.0):
+    """A rail-to-rail wave from start that flips with a linear edge centred on each middle."""
+    times, levels, level = [t[0]], [start], start
+    for middle in sorted(middles):
+        if middle + width / 2 >= t[-1]:
+            break
+        times += [middle - width / 2, middle + width / 2]
+        levels += [level, VDDD - level]
+        level = VDDD - level
+    return np.interp(t, times + [t[-1]], levels + [level])
+
+
+def behind_source(pin, t, rise, fall):
+    """The source side of a pin behind 50 ohm that loads it with rise or fall fF on its edges."""
+    slope = np.gradient(pin, t * 1e-12)
+    return pin + 50 * np.where(slope > 0, rise, fall) * 1e-15 * slope
+
+
+def held(*names):
+    def hold(vectors):
+        for name in names:
+            vectors[name] = np.full_like(vectors[name], vectors[name][0])
+    return hold
+
+
+def write_runs(folder, records, fault=None):
+    # a fault is a file and a change to its vectors, or None to leave the file out
+    for name, vectors in records.items():
+        if fault and fault[0] == name:
+            if fault[1] is None:
+                continue
+            fault[1](vectors)
+        (folder / name).write_bytes(raw_text([("Transient Analysis", vectors)]))
+
+
+def assert_fails(result, *words):
+    assert result.returncode == 1
+    message = result.stderr.strip()
+    for word in words:
+        assert word in message, message
+
+
 # latch bench post-processing
 
-CODES = [0, 0, 63, 0, 31, 32, 31, 63, 32, 31, 0, 0]
+LATCH_CODES = [0, 0, 63, 0, 31, 32, 31, 63, 32, 31, 0, 0]
 
 
-def latch_record(delay_on, delay_off, skip_cell=None):
-    """Ideal switch-pair waveforms: cell k crosses delay_on[k] or delay_off[k] after its clock edge."""
-    t = np.linspace(0, 12e-9, 120001)
-    vectors = {"time": t, "vddd": np.full_like(t, VDDD)}
-    opening = 0.65e-9
+def latch_record(on, off):
+    t = np.arange(0.0, 12001)
+    vectors = {"time": t * 1e-12, "vddd": np.full_like(t, VDDD)}
+
+    # CK starts high and rises 650 ps into every period
+    rises = [1000 * k + 650 for k in range(12)]
+    ck = pwl(t, rises + [edge - 500 for edge in rises], 50, VDDD)
+
     for cell in range(10):
-        vectors[f"ck{cell + 1}"] = np.where(((t - opening) % PERIOD) < PERIOD / 2, VDDD, 0.0) * (t > opening - 0.1e-9)
-        state = np.zeros_like(t)
-        level = cell_states(CODES[0])[cell]
-        state[:] = level
-        for n in range(1, len(CODES)):
-            new = cell_states(CODES[n])[cell]
-            if new != level and cell != skip_cell:
-                edge = opening + n * PERIOD
-                when = edge + (delay_on[cell] if new else delay_off[cell])
-                state[t >= when] = new
-                level = new
-        vectors[f"sw{cell + 1}"] = state * VDDD
-        vectors[f"swb{cell + 1}"] = (1 - state) * VDDD
+        middles = [rises[step + 1] + (on if direction > 0 else off)[cell]
+                   for step, direction in switching_steps(LATCH_CODES, cell)]
+        start = VDDD * cell_states(LATCH_CODES[0])[cell]
+        # T3 comes up from the operating point the wrong way and settles at the first edge
+        if cell == 2:
+            middles.append(rises[0] + 100)
+            start = VDDD - start
+        sw = pwl(t, middles, 20, start)
+        vectors[f"ck{cell + 1}"] = ck
+        vectors[f"sw{cell + 1}"] = sw
+        vectors[f"swb{cell + 1}"] = VDDD - sw
     return vectors
 
 
-def run_latch(tmp_path, run_post, vectors):
-    (tmp_path / "latch.raw").write_bytes(raw_text([("Transient Analysis", vectors)]))
-    return run_post("post_latch.py", tmp_path, "--fs", "1e9", "--codes", ",".join(map(str, CODES)))
+def squeezed(cell, low, high):
+    """CK of the cell clipped to low and high over the 2 GS/s period from 2.9 ns."""
+    def clip(vectors):
+        t, ck = vectors["time"], vectors[f"ck{cell}"]
+        inside = (t >= 2.9e-9) & (t <= 3.4e-9)
+        ck[inside] = np.clip(ck[inside], low, high)
+    return clip
 
 
-def test_latch_figures(tmp_path, run_post):
-    # ideal steps on a 0.1 ps grid read up to 0.1 ps off at each edge
-    on = [160e-12] * 10
-    off = [161e-12] * 10
-    on[3] = 163e-12       # T4 turning on late
-    off[8] = 158e-12      # B1 turning off early
-    result, figures = run_latch(tmp_path, run_post, latch_record(on, off))
+def latch_2g_record(highs):
+    """CK at 2 GS/s, high for half of every period but those in highs, (cell, period, percent).
+    CK2 stays 0.1 V off both rails for a period, inside the limit."""
+    t = np.arange(0.0, 5001)
+    vectors = {"time": t * 1e-12, "vddd": np.full_like(t, VDDD)}
+    odd = {(cell, period): percent for cell, period, percent in highs}
+    for cell in range(1, 11):
+        middles = [150]
+        for period in range(10):
+            rise = 400 + 500 * period
+            middles += [rise, rise + 5 * odd.get((cell, period), 50)]
+        vectors[f"ck{cell}"] = pwl(t, middles, 50, VDDD)
+    squeezed(2, 0.1, 1.1)(vectors)
+    return vectors
+
+
+def run_latch(tmp_path, run_post, on=(160,) * 10, off=(161,) * 10, highs=(), fault=None, codes=LATCH_CODES):
+    write_runs(tmp_path, {"latch.raw": latch_record(on, off), "latch_2g.raw": latch_2g_record(highs)}, fault)
+    return run_post("post_latch.py", tmp_path, "--fs", "1e9", "--codes", ",".join(map(str, codes)))
+
+
+@pytest.mark.parametrize("slow, fast, group", [
+    # 32 to 31 with T4 turning on late
+    (3, 8, (8 * 163 + 4 * 160 + 2 * 160 + 160) / 15 - 161),
+    # 31 to 32 with T4 turning off early
+    (8, 3, 160 - (8 * 157 + 4 * 161 + 2 * 161 + 161) / 15),
+])
+def test_latch_figures(tmp_path, run_post, slow, fast, group):
+    on, off = [160] * 10, [161] * 10
+    on[slow], off[slow] = 163, 161
+    on[fast], off[fast] = 160, 157
+    result, figures = run_latch(tmp_path, run_post, on, off)
     assert result.returncode == 0, result.stderr
-    assert figures["ck_to_switch_ps"] == pytest.approx(163, abs=0.25)
-    assert figures["ck_to_switch_min_ps"] == pytest.approx(158, abs=0.25)
-    # T4 late and B1 early never switch on the same edge in the same direction, so the skew
-    # between cells on one edge is 3 ps while the delays span 5 ps
-    assert figures["cell_skew_ps"] == pytest.approx(3, abs=0.25)
-    assert figures["delay_spread_ps"] == pytest.approx(5, abs=0.25)
-    assert figures["on_off_ps"] == pytest.approx(2, abs=0.25)
-    # 31 to 32: T2, T6 on at 160; T4 off at 161, B2 at 161, B1 at 158, B0 at 161
-    down = (8 * 161 + 4 * 161 + 2 * 158 + 1 * 161) / 15
-    # 32 to 31: T4 on at 163, B2, B1, B0 on at 160; T2, T6 off at 161
-    up = (8 * 163 + 4 * 160 + 2 * 160 + 160) / 15
-    assert figures["group_skew_ps"] == pytest.approx(max(abs(160 - down), abs(up - 161)), abs=0.25)
+    assert figures["ck_to_switch_ps"] == pytest.approx(163, abs=1e-3)
+    assert figures["ck_to_switch_min_ps"] == pytest.approx(157, abs=1e-3)
+    # the slow and the fast cell never switch the same way on one edge, so the worst edge
+    # holds 161 against 157 while the delays span 6 ps
+    assert figures["cell_skew_ps"] == pytest.approx(4, abs=1e-3)
+    assert figures["delay_spread_ps"] == pytest.approx(6, abs=1e-3)
+    assert figures["on_off_ps"] == pytest.approx(3, abs=1e-3)
+    assert figures["group_skew_ps"] == pytest.approx(group, abs=1e-3)
+    assert figures["ck_high_2g_pct"] == pytest.approx(50, abs=1e-6)
 
 
-def test_latch_cell_stuck(tmp_path, run_post):
-    result, _ = run_latch(tmp_path, run_post, latch_record([160e-12] * 10, [160e-12] * 10, skip_cell=4))
-    assert result.returncode == 1
-    assert "cell 5 switched []" in result.stderr
+@pytest.mark.parametrize("highs, worst, low, high", [
+    ([(4, 4, 30), (8, 6, 58)], 30, 30, 58),
+    ([(4, 4, 44), (8, 6, 70)], 70, 44, 70),
+])
+def test_latch_high_phase(tmp_path, run_post, highs, worst, low, high):
+    # a single period off at each of two cells, so a mean over periods or cells would hide it
+    result, figures = run_latch(tmp_path, run_post, highs=highs)
+    assert result.returncode == 0, result.stderr
+    assert figures["ck_high_2g_pct"] == pytest.approx(worst, abs=1e-6)
+    assert figures["ck_high_2g_min_pct"] == pytest.approx(low, abs=1e-6)
+    assert figures["ck_high_2g_max_pct"] == pytest.approx(high, abs=1e-6)
 
 
-def test_latch_missing_file(tmp_path, run_post):
-    result, _ = run_post("post_latch.py", tmp_path, "--codes", "0,63")
-    assert result.returncode == 1
-    assert "latch.raw" in result.stderr and "no such file" in result.stderr
+@pytest.mark.parametrize("fault, words", [
+    (("latch.raw", held("sw5", "swb5")), ["latch.raw", "cell 5 switched []"]),
+    (("latch_2g.raw", squeezed(7, 0.18, 1.2)), ["latch_2g.raw", "cell 7 swings from 0.18 to 1.2 V", "not rail to rail"]),
+    (("latch_2g.raw", squeezed(7, 0.0, 1.0)), ["latch_2g.raw", "cell 7 swings from 0 to 1 V", "not rail to rail"]),
+    (("latch.raw", None), ["latch.raw: no such file"]),
+    (("latch_2g.raw", None), ["latch_2g.raw: no such file"]),
+], ids=["dead", "low", "high", "no_file", "no_file_2g"])
+def test_latch_failures(tmp_path, run_post, fault, words):
+    assert_fails(run_latch(tmp_path, run_post, fault=fault)[0], *words)
+
+
+def test_latch_start_codes(tmp_path, run_post):
+    result, _ = run_latch(tmp_path, run_post, codes=[0] + LATCH_CODES[2:])
+    assert_fails(result, "the codes must start with two equal codes")
 
 
 # timing bench post-processing
 
-def edges_wave(t, times, rises, width):
-    """A rail-to-rail wave with linear edges of the given width starting at each time."""
-    level = np.zeros_like(t)
-    state = 0.0
-    for start, rise in zip(times, rises):
-        target = VDDD if rise else 0.0
-        level = np.where(t >= start, state + (target - state) * np.clip((t - start) / width, 0, 1), level)
-        state = target
-    return level
+TIMING_CODES = [0, 0, 63, 0, 0]
+CODE_PINS = ["d5", "d4", "d3", "d2", "d1", "d0"]
+LATCH_PINS = [f"t{k}" for k in range(1, 8)] + ["b2", "b1", "b0"]
+
+# T3 has the shortest path, B2 the longest, T5 the shortest insertion and B1 the longest
+PATHS = [110, 110, 90, 110, 110, 110, 110, 130, 110, 110]
+INSERTIONS = [210, 210, 210, 210, 195, 210, 210, 210, 225, 210]
+
+# D3 is the heaviest D pin, fF on rising and falling edges
+D_RISE = [9, 9, 12, 9, 9, 9]
+D_FALL = [11, 11, 14, 11, 11, 11]
 
 
-TIMING_CODES = [0, 0, 63, 0, 63, 0]
+def slow(value, cell, late):
+    row = [value] * 10
+    row[cell] = late
+    return row
 
 
-def timing_record(launch, insertion, path_true, path_complement, stuck=None):
-    """Every latch pin follows the decoder map for TIMING_CODES, its 50 percent point the given
-    path after the code pins' 50 percent point; stuck names a pin that never moves."""
-    cycles = len(TIMING_CODES)
-    t = np.arange(0, cycles * PERIOD + 0.5e-9, 0.5e-12)
-    vectors = {"time": t, "vddd": np.full_like(t, VDDD)}
-    clock_times = sorted([n * PERIOD for n in range(cycles)] + [n * PERIOD + PERIOD / 2 for n in range(cycles)])
-    vectors["clk"] = edges_wave(t, clock_times, [k % 2 == 0 for k in range(len(clock_times))], 50e-12)
-    # the latch clock is the inverted pin clock, insertion after it, both at 50 percent
-    ck_times = [x + insertion for x in clock_times]
-    ck = VDDD - edges_wave(t, ck_times, [k % 2 == 0 for k in range(len(ck_times))], 50e-12)
-    for cell in range(1, 11):
-        vectors[f"ck{cell}"] = ck
-    # code pins launched with 50 ps linear edges
-    launches = [launch + n * PERIOD for n in range(1, cycles)]
-    for bit, name in zip(range(5, -1, -1), ("d5", "d4", "d3", "d2", "d1", "d0")):
-        levels = [(code >> bit) & 1 for code in TIMING_CODES]
-        vectors[name] = edges_wave(t, launches, [bool(x) for x in levels[1:]], 50e-12)
-    # latch pins with 40 ps linear edges
-    names = [f"t{k}" for k in range(1, 8)] + ["b2", "b1", "b0"]
-    for cell, name in enumerate(names):
-        states = [cell_states(code)[cell] for code in TIMING_CODES]
-        times = [x + 25e-12 + path_true - 20e-12 for x in launches]
-        vectors[name] = edges_wave(t, times, [bool(x) for x in states[1:]], 40e-12)
-        times = [x + 25e-12 + path_complement - 20e-12 for x in launches]
-        vectors[name + "b"] = VDDD - edges_wave(t, times, [bool(x) for x in states[1:]], 40e-12)
-    if stuck:
-        vectors[stuck] = np.full_like(t, vectors[stuck][0])
+# period and launch (ps), switch delays turning on and off; T7 turns on late in the setup run
+# at 1 GS/s and T2 turns off late at 2 GS/s
+TIMING_RUNS = {
+    "timing_hold.raw": (1000, 0, [150] * 10, [160] * 10),
+    "timing_setup.raw": (1000, 550, slow(150, 6, 175), [160] * 10),
+    "timing_hold_2g.raw": (500, 50, [150] * 10, [160] * 10),
+    "timing_setup_2g.raw": (500, 250, [150] * 10, slow(160, 1, 180)),
+}
+
+
+def timing_record(period, launch, on, off, order=1):
+    """The latch pins move their path after the D pins' 50 percent point. Every cell's CK is CLK
+    inverted and delayed by its insertion, and its CKB follows 10 ps after CK, so with these
+    threshold nodes the pmos turns off 5 ps and the nmos 20 ps after CK's 50 percent point."""
+    paths, insertions, on, off = PATHS[::order], INSERTIONS[::order], on[::order], off[::order]
+    rise, fall = D_RISE[::order], D_FALL[::order]
+    t = np.arange(0.0, 6.5 * period + 1)
+    vectors = {"time": t * 1e-12, "vddd": np.full_like(t, VDDD),
+               "vtn": np.full_like(t, 0.36), "vtp": np.full_like(t, 0.72)}
+
+    # clock pin of 35 fF, rising at the start of every period
+    clock_edges = [period * k + 25 + half for k in range(7) for half in (0, period / 2)]
+    vectors["clk"] = pwl(t, clock_edges, 50)
+    vectors["clkdrive"] = behind_source(vectors["clk"], t, 30, 40)
+
+    for bit, name in enumerate(CODE_PINS):
+        levels = [(code >> (5 - bit)) & 1 for code in TIMING_CODES]
+        middles = [period * k + launch + 25 for k in range(1, len(levels)) if levels[k] != levels[k - 1]]
+        vectors[name] = pwl(t, middles, 50, VDDD * levels[0])
+        vectors[name + "drive"] = behind_source(vectors[name], t, rise[bit], fall[bit])
+
+    for cell, name in enumerate(LATCH_PINS):
+        steps = switching_steps(TIMING_CODES, cell)
+        start = VDDD * cell_states(TIMING_CODES[0])[cell]
+        middles = [period * (step + 1) + launch + 25 + paths[cell] for step, _ in steps]
+        vectors[f"xdut.{name}"] = pwl(t, middles, 40, start)
+
+        ck_edges = [edge + insertions[cell] for edge in clock_edges]
+        vectors[f"xdut.ck{cell + 1}"] = pwl(t, ck_edges, 50, VDDD)
+        vectors[f"xdut.ckb{cell + 1}"] = pwl(t, [edge + 10 for edge in ck_edges], 50)
+
+        captures = [period * k + period / 2 + 25 + insertions[cell] for k in range(6)]
+        middles = [captures[step + 1] + (on if direction > 0 else off)[cell] for step, direction in steps]
+        # B0 comes up from the operating point the wrong way and settles at the first edge
+        if cell == 9:
+            middles.append(captures[0] + 100)
+            start = VDDD - start
+        sw = pwl(t, middles, 20, start)
+        vectors[f"xdut.sw{cell + 1}"] = sw
+        vectors[f"xdut.swb{cell + 1}"] = VDDD - sw
     return vectors
 
 
-def run_timing(tmp_path, run_post, hold_record, setup_record):
-    (tmp_path / "timing_hold.raw").write_bytes(raw_text([("Transient Analysis", hold_record)]))
-    (tmp_path / "timing_setup.raw").write_bytes(raw_text([("Transient Analysis", setup_record)]))
-    return run_post("post_timing.py", tmp_path, "--fs", "1e9", "--hold-launch", "0", "--setup-launch", "400e-12",
+def run_timing(tmp_path, run_post, order=1, fault=None):
+    records = {name: timing_record(*run, order) for name, run in TIMING_RUNS.items()}
+    write_runs(tmp_path, records, fault)
+    return run_post("post_timing.py", tmp_path, "--fs", "1e9", "--fs-2g", "2e9", "--hold-launch", "0",
+                    "--setup-launch", "550e-12", "--hold-launch-2g", "50e-12", "--setup-launch-2g", "250e-12",
                     "--codes", ",".join(map(str, TIMING_CODES)))
 
 
-@pytest.mark.parametrize("paths", [(150e-12, 170e-12), (170e-12, 150e-12)])
-def test_timing_margins(tmp_path, run_post, paths):
-    insertion = 130e-12
-    result, figures = run_timing(tmp_path, run_post, timing_record(0.0, insertion, *paths),
-                                 timing_record(400e-12, insertion, *paths))
+@pytest.mark.parametrize("order", [1, -1])
+def test_timing_figures(tmp_path, run_post, order):
+    result, figures = run_timing(tmp_path, run_post, order)
     assert result.returncode == 0, result.stderr
-    # 10 and 90 percent of a 40 ps linear edge lie 16 ps either side of its middle
-    assert figures["hold_margin_ps"] == pytest.approx(150 - 16 - 130, abs=0.5)
-    assert figures["setup_margin_ps"] == pytest.approx(500 + 130 - 400 - 170 - 16, abs=0.5)
-    assert figures["insertion_ps"] == pytest.approx(130, abs=0.5)
-    assert figures["path_min_ps"] == pytest.approx(150, abs=0.5)
-    assert figures["path_max_ps"] == pytest.approx(170, abs=0.5)
-    assert figures["spread_ps"] == pytest.approx(20, abs=0.5)
+
+    # hold: pin at 10 or 90 percent, 16 ps ahead of its middle, less the nmos turning off at
+    # the previous capture; setup: the pmos turning off less the pin 16 ps past its middle
+    expected = {
+        "hold_margin_ps": (1000 + 0 + 25 + 90 - 16) - (500 + 25 + 210 + 20),
+        "setup_margin_ps": (500 + 25 + 210 + 5) - (550 + 25 + 130 + 16),
+        "hold_margin_2g_ps": (500 + 50 + 25 + 90 - 16) - (250 + 25 + 210 + 20),
+        "setup_margin_2g_ps": (250 + 25 + 210 + 5) - (250 + 25 + 130 + 16),
+        "insertion_ps": 225,
+        "insertion_min_ps": 195,
+        "path_min_ps": 90,
+        "path_max_ps": 130,
+        "spread_ps": 40,
+        "insertion_margin_ps": 195 - 130,
+        "setup_ck_to_switch_ps": 175,
+        "setup_ck_to_switch_2g_ps": 180,
+        "d_pin_ff": (12 + 14) / 2,
+        "clk_pin_ff": (30 + 40) / 2,
+    }
+    assert figures == pytest.approx(expected, abs=1e-3)
 
 
-def test_timing_hold_violation_is_negative(tmp_path, run_post):
-    result, figures = run_timing(tmp_path, run_post, timing_record(0.0, 200e-12, 150e-12, 160e-12),
-                                 timing_record(400e-12, 200e-12, 150e-12, 160e-12))
-    assert result.returncode == 0, result.stderr
-    assert figures["hold_margin_ps"] == pytest.approx(150 - 16 - 200, abs=0.5)
+def late_cell(vectors):
+    # cell 5 takes every code one 2 GS/s period late
+    t = vectors["time"]
+    for name in ("xdut.sw5", "xdut.swb5"):
+        vectors[name] = np.interp(t - 500e-12, t, vectors[name])
 
 
-def test_timing_stuck_pin(tmp_path, run_post):
-    result, _ = run_timing(tmp_path, run_post, timing_record(0.0, 130e-12, 150e-12, 160e-12, stuck="t3b"),
-                           timing_record(400e-12, 130e-12, 150e-12, 160e-12))
-    assert result.returncode == 1
-    assert "t3b moved 0 times, the codes ask for 4" in result.stderr
-
-
-def test_timing_bad_inputs(tmp_path, run_post):
-    record = timing_record(0.0, 130e-12, 150e-12, 160e-12)
-    del record["ck7"]
-    result, _ = run_timing(tmp_path, run_post, record, timing_record(400e-12, 130e-12, 150e-12, 160e-12))
-    assert result.returncode == 1
-    assert "ck7" in result.stderr
-
-    record = timing_record(0.0, 130e-12, 150e-12, 160e-12)
-    record["clk"] = np.zeros_like(record["clk"])
-    result, _ = run_timing(tmp_path, run_post, record, timing_record(400e-12, 130e-12, 150e-12, 160e-12))
-    assert result.returncode == 1
-    assert "clock pin rises 0 times" in result.stderr
+@pytest.mark.parametrize("fault, words", [
+    (("timing_setup_2g.raw", late_cell), ["timing_setup_2g.raw: cell 5 switches at", "took the code at another edge"]),
+    (("timing_hold.raw", held("xdut.sw3", "xdut.swb3")), ["timing_hold.raw: cell 3 switched [], the codes ask for [1, -1]"]),
+    (("timing_setup.raw", held("xdut.t3")), ["timing_setup.raw: T3 moved 0 times, the codes ask for 2"]),
+    (("timing_hold.raw", lambda vectors: vectors.pop("xdut.ckb7")), ["timing_hold.raw", "no vector 'xdut.ckb7'"]),
+    (("timing_setup.raw", lambda vectors: vectors.pop("d2drive")), ["timing_setup.raw", "no vector 'd2drive'"]),
+    (("timing_hold_2g.raw", None), ["timing_hold_2g.raw: no such file"]),
+], ids=["late", "dead", "stuck_pin", "no_ckb", "no_drive", "no_file"])
+def test_timing_failures(tmp_path, run_post, fault, words):
+    assert_fails(run_timing(tmp_path, run_post, fault=fault)[0], *words)

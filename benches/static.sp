@@ -1,8 +1,12 @@
-piadac static transfer, 64 codes held 1.5 ns each with CLK low
-* a staircase in time, since the dc sweep of the whole circuit stalls in gmin stepping
-* clk held low keeps every latch transparent, so each code reaches the switches at once
-.param fs={1/1.5e-9} clkon=0
-.func code_at(n) {max(0, min(63, n))}
+piadac static transfer, 64 codes as a staircase at 1 GS/s with the clock running
+* the master and de-glitch latches in series pass nothing with CLK stopped, so each level is
+* captured by a CK edge and read just before the edge that captures the next code
+.param fs=1e9 clkon=1
+* one code a period from the first launch, two where VDDA is 1.08 V (ss): at ss, 85 C one period
+* left the larger carries up to 0.05 LSB short of their level
+.param periods={vdd < 1.15 ? 2 : 1}
+.func code_at(n) {max(0, min(63, floor(n/periods + 1e-6)))}
+.csparam tstop={64*periods/fs + 1.3n}
 .include harness.inc
 
 * the load currents are inner vectors of the rsil model, which a named .save does not reach,
@@ -12,9 +16,10 @@ piadac static transfer, 64 codes held 1.5 ns each with CLK low
 
 .control
 set num_threads=1
-tran 20p 96.3n 0 20p
+tran 20p $&tstop 0 20p
 let vdiff = v(outn) - v(outp)
 let iarray = "n.xdut.xloadp.nr1#flow(b_re1)" + "n.xdut.xloadn.nr1#flow(b_re1)"
+let ck = v(xdut.ck1)
 let gate1 = v(xdut.sw1)
 let gate2 = v(xdut.swb1)
 let gate3 = v(xdut.sw2)
@@ -35,6 +40,6 @@ let gate17 = v(xdut.sw9)
 let gate18 = v(xdut.swb9)
 let gate19 = v(xdut.sw10)
 let gate20 = v(xdut.swb10)
-write static.raw vdiff iarray vddd gate1 gate2 gate3 gate4 gate5 gate6 gate7 gate8 gate9 gate10 gate11 gate12 gate13 gate14 gate15 gate16 gate17 gate18 gate19 gate20
+write static.raw vdiff iarray ck vddd gate1 gate2 gate3 gate4 gate5 gate6 gate7 gate8 gate9 gate10 gate11 gate12 gate13 gate14 gate15 gate16 gate17 gate18 gate19 gate20
 .endc
 .end

@@ -14,12 +14,11 @@ import sys
 import numpy as np
 
 from linearity import inl_dnl
-from postcommon import first_edge_after, single_plot, static_staircase, transient
+from post_ramp import CODES as RAMP_CODES, measure as ramp_measure
 from rows import CORNERS, limit_text, load, margin, rows_of
-from settling import rising_edges, settle_errors
+from staircase import read_staircase
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-RAMP_CODES = list(range(64)) + list(range(63, -1, -1))
 README_START = "<!-- results: written by python/datasheet.py -->"
 README_END = "<!-- end of results -->"
 
@@ -160,6 +159,58 @@ def markdown(header, rows):
     return out
 
 
+def post_figures(config, bench, corner):
+    """Every figure that a bench's post printed at a corner of the last run, from its post.log."""
+    path = os.path.join(run_folder(config), "spec", bench, corner, "post.log")
+    if not os.path.exists(path):
+        raise DatasheetError(f"{path} is missing; run `signoff run {config}` first")
+    figures = {}
+    with open(path) as handle:
+        for line in handle:
+            name, equals, value = line.strip().partition(" = ")
+            if not equals:
+                continue
+            try:
+                figures[name] = float(value)
+            except ValueError as error:
+                raise DatasheetError(f"{path}: unreadable figure line '{line.strip()}'") from error
+    return figures
+
+
+def corner_table(config, columns):
+    """A table with a row a corner and a column a (heading, bench, figure) from the post logs."""
+    header = ["Corner", *[heading for heading, _, _ in columns]]
+    rows = []
+    for corner in CORNERS:
+        cells = [corner]
+        for heading, bench, figure in columns:
+            figures = post_figures(config, bench, corner)
+            if figure not in figures:
+                raise DatasheetError(f"the {bench} bench printed no {figure} at {corner}")
+            cells.append(fmt(figures[figure]))
+        rows.append(cells)
+    return table(header, rows)
+
+
+TIMING_COLUMNS = [
+    ("Insertion (ps)", "timing", "insertion_ps"),
+    ("Hold, 1 GS/s (ps)", "timing", "hold_margin_ps"),
+    ("Setup, 1 GS/s (ps)", "timing", "setup_margin_ps"),
+    ("Hold, 2 GS/s (ps)", "timing", "hold_margin_2g_ps"),
+    ("Setup, 2 GS/s (ps)", "timing", "setup_margin_2g_ps"),
+    ("D pin (fF)", "timing", "d_pin_ff"),
+    ("CLK pin (fF)", "timing", "clk_pin_ff"),
+]
+POWER_COLUMNS = [
+    ("VDDA, 1 GS/s (mW)", "spectrum", "power_vdda_mw"),
+    ("VDDD, 1 GS/s (mW)", "spectrum", "power_vddd_mw"),
+    ("Total, 1 GS/s (mW)", "spectrum", "power_mw"),
+    ("VDDA, 2 GS/s (mW)", "spectrum_2g", "power_vdda_mw"),
+    ("VDDD, 2 GS/s (mW)", "spectrum_2g", "power_vddd_mw"),
+    ("Total, 2 GS/s (mW)", "spectrum_2g", "power_mw"),
+]
+
+
 def pending_rows():
     path = os.path.join(ROOT, "signoff", "pending")
     rows = []
@@ -196,16 +247,18 @@ def plot_linearity(out, static_options):
     nominal = os.path.join(folder, "tt", "static.raw")
     if not os.path.exists(nominal):
         raise DatasheetError(f"{nominal} is missing")
-    hold, launch = static_options["hold"], static_options["launch"]
+    period, launch = 1.0 / static_options["fs"], static_options["launch"]
+
+    def levels_of(path):
+        return read_staircase(path, [], launch, period, strict=False).levels
+
     samples = sorted(name for name in os.listdir(folder) if name.startswith("tt_sample_"))
     fig, axes = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True)
     for name in samples:
-        (levels,) = static_staircase(os.path.join(folder, name, "static.raw"), ["vdiff"], hold, launch)
-        inl, dnl, _ = inl_dnl(levels)
+        inl, dnl, _ = inl_dnl(levels_of(os.path.join(folder, name, "static.raw")))
         axes[0].plot(np.arange(64), inl, color="0.75", linewidth=0.6)
         axes[1].plot(np.arange(63), dnl, color="0.75", linewidth=0.6)
-    (levels,) = static_staircase(nominal, ["vdiff"], hold, launch)
-    inl, dnl, _ = inl_dnl(levels)
+    inl, dnl, _ = inl_dnl(levels_of(nominal))
     axes[0].plot(np.arange(64), inl, color="C0", linewidth=1.2, label="nominal")
     axes[1].plot(np.arange(63), dnl, color="C0", linewidth=1.2)
     axes[0].set_ylabel("INL (LSB)")
@@ -220,15 +273,10 @@ def plot_ramp(out, ramp_options, corner):
     plt = pyplot()
 
     folder = os.path.join(run_folder("signoff/piadac.toml"), "spec", "ramp", corner)
-    (levels,) = static_staircase(os.path.join(folder, "ramp_static.raw"), ["vdiff"],
-                                 ramp_options["hold"], ramp_options["launch"])
-    path = os.path.join(folder, "ramp.raw")
-    t, vdiff, clock, vddd = transient(single_plot(path), ["time", "vdiff", "ck", "vddd"])
     period = 1.0 / ramp_options["fs"]
-    edges = rising_edges(t, clock, vddd / 2)
-    opens = np.array([first_edge_after(edges, ramp_options["launch0"] + k * period, period, f"code index {k}")
-                      for k in range(len(RAMP_CODES))])
-    errors = settle_errors(t, vdiff, opens, period, np.array(RAMP_CODES), levels)
+    t, vdiff, capture, static, errors = ramp_measure(folder, period, ramp_options["launch0"],
+                                                     ramp_options["launch"])
+    opens, levels = capture.edges, static.levels
 
     fig, axes = plt.subplots(2, 1, figsize=(6.4, 4.4))
     window = (t > opens[0] - period) & (t < opens[-1] + period)
@@ -313,6 +361,8 @@ def main(argv):
         generated=f".. generated by python/datasheet.py (`make datasheet`) from {run_text}; edit the script",
         run=run_text,
         table="\n".join(table(header, rows)),
+        timing="\n".join(corner_table(arguments.config, TIMING_COLUMNS)),
+        power="\n".join(corner_table(arguments.config, POWER_COLUMNS)),
         samples=samples,
         settle=fmt(settle_worst),
         pending="\n\n".join(f"``{key}``\n   {reason}" for key, reason in pending_rows()),
@@ -345,8 +395,9 @@ transceiver, on IHP SG13G2. It steers 63 cascoded NMOS unit current sources of 3
 differential NMOS switch pairs into two 200 ohm rsil loads tied to VDDA, for 2.0 mA of full scale
 and 0.8 V peak-to-peak of differential swing. The three MSBs drive seven cells of eight units through
 a pseudo-thermometer decoder, and the three LSBs drive binary cells of 4, 2 and 1 units through dummy
-gates of equal delay. A de-glitch latch re-times every cell on the inverted input clock, delayed by
-the clock path.
+gates of equal delay. Every cell is re-timed by a master latch and a de-glitch latch on CK, the input
+clock inverted and delayed by the clock path, so every cell switches on one edge of CK from a code
+taken at that edge.
 
 Pins
 ----
@@ -354,9 +405,11 @@ Pins
 =========  =========  ==========================================================================
 Pin        Direction  Function
 =========  =========  ==========================================================================
-D5 .. D0   in         offset-binary code, CMOS levels on VDDD; may change from the rising edge of
-                      CLK and must be stable 400 ps after it at 1 GS/s (150 ps at 2 GS/s)
-CLK        in         1 GHz clock, 50 percent duty, CMOS levels on VDDD
+D5 .. D0   in         offset-binary code, CMOS levels on VDDD, at most 10 fF; may change from the
+                      rising edge of CLK (50 ps after it at 2 GS/s) and must be stable 550 ps after
+                      it at 1 GS/s (250 ps at 2 GS/s)
+CLK        in         1 GHz clock (2 GHz at the stretch rate), 50 percent duty, CMOS levels on VDDD,
+                      at most 30 fF
 IREF       in         63.5 uA reference current sunk from VDDA; full scale is 31.5 x IREF
 OUTP       out        code 63 steers the full scale here, through its 200 ohm load
 OUTN       out        code 0 steers the full scale here; OUTN - OUTP rises with the code
@@ -368,6 +421,29 @@ VSS        ground     common to both supplies
 Each output is loaded by 200 fF (the mixer input) in every figure below. D5 .. D0 and CLK are driven
 through 50 ohm with 40 ps edges, and codes are launched 150 ps after the rising edge of CLK.
 
+Timing
+------
+
+A code that is stable at the D pins from the setup limit until the hold limit of the next period
+is taken by the master latches at CK rising, which is the falling edge of CLK delayed by the
+insertion, and every switch pair crosses within the latch delay of that edge. The output therefore
+follows a code by about one and a half periods. The table gives the timing bench's figures, with
+each code launched at the limits above, and the pin capacitance as the charge of an edge over the
+swing. A margin is the time between a latch pin's edge and the instant at which the master's
+clocked devices turn off.
+
+{timing}
+
+A macro that powers up starts its latches in an undefined state, so its bias settles within tens of
+nanoseconds of the first clocked codes.
+
+Power
+-----
+
+Supply power with the bin-61 tone at each rate.
+
+{power}
+
 Front end
 ---------
 
@@ -376,7 +452,8 @@ synchronously to code 32, and converts two's complement to offset binary by inve
 bit. Its outputs drive D5 .. D0 straight from the register. The macro's CLK must sit on the same
 balanced clock tree as the front end's registers, and the front end's inputs must come from a
 register on that tree with no logic between, arriving within 0.4 ns of the clock edge
-(flow/piadac_frontend.sdc).
+(flow/piadac_frontend.sdc). The flow holds the front end's outputs to the macro's window, stable
+550 ps after the rising edge of CLK into the 10 fF of a D pin.
 
 Conditions
 ----------
@@ -402,7 +479,7 @@ front end" is the front end after the stock OpenROAD flow. INL and DNL are the m
 of 30 fixed-seed mismatch samples at tt. The logic and flow rows have no corner and stand in the
 tt column, and the flow times its own slow and fast Liberty corners (1.08 V and 125 C, 1.32 V and
 -40 C). Rows from latch_delay down, and array_fullscale, are the project's own. A stretch row gates
-nothing.
+nothing, and decoder_spread is carried as out of reach with its four recorded attempts.
 
 {table}
 

@@ -1,51 +1,31 @@
 #!/usr/bin/env python3
 import os
 
-import numpy as np
-
 from linearity import inl_dnl, worst
-from postcommon import Parser, finite, folder, positive, run, static_staircase
-from switching import cell_states
+from postcommon import Parser, finite, folder, positive, run
+from staircase import read_staircase
 
-GATES = [f"gate{k}" for k in range(1, 21)]
+FULLSCALE = 2.0e-3
 
 
 def main(argv):
     parser = Parser("INL, DNL and full-scale current of the 64-code static staircase")
-    parser.add_argument("--hold", type=positive, default=4e-9, help="time each code is held (s)")
+    parser.add_argument("--fs", type=positive, default=1e9, help="clock rate (Hz)")
     parser.add_argument("--launch", type=finite, default=150e-12, help="launch time of code 0 (s)")
     arguments = parser.parse_args(argv)
-    path = os.path.join(folder(arguments), "static.raw")
-    names = ["vdiff", "iarray", "vddd"] + GATES
+    directory = folder(arguments)
+
     # motion at the end of a hold is a figure with its own row here, so that a circuit too broken to
     # settle still reports its full-scale current
-    vdiff, iarray, vddd, *gates, motion = static_staircase(path, names, arguments.hold, arguments.launch,
-                                                           strict=False)
+    path = os.path.join(directory, "static.raw")
+    staircase = read_staircase(path, ["iarray"], arguments.launch, 1 / arguments.fs, strict=False)
+    vdiff, iarray = staircase.levels, staircase.values["iarray"]
 
-    # every switch gate must sit near a rail, because a latch left half-way
-    # by the starting operating point would otherwise pass unseen
-    for name, gate in zip(GATES, gates):
-        middle = (gate >= 0.1 * vddd) & (gate <= 0.9 * vddd)
-        if np.any(middle):
-            code = int(np.flatnonzero(middle)[0])
-            raise ValueError(
-                f"{path}: {name} is at {gate[code]:.4g} V at code {code}, "
-                f"not within 10 percent of a rail (VDDD {vddd[code]:.4g} V)")
-
-    # the decoder map, since a wrong cell passes the rail check
-    for code in range(64):
-        for cell, state in enumerate(cell_states(code)):
-            sw, swb = gates[2 * cell][code], gates[2 * cell + 1][code]
-            if (sw > swb) != bool(state):
-                raise ValueError(
-                    f"{path}: cell {cell + 1} is {'off' if state else 'on'} at code {code} "
-                    f"(SW {sw:.4g} V, SWB {swb:.4g} V), the decoder map has it {'on' if state else 'off'}")
-
-    # a bias that did not start leaves a dead array, which a failed operating point can do
-    if not iarray[63] > 0.2e-3:
+    # start-up guard
+    if not iarray[63] >= 0.9 * FULLSCALE:
         raise ValueError(
-            f"{path}: the array carries {iarray[63] * 1e3:.4g} mA at code 63, "
-            f"so the bias has not started")
+            f"{path}: the array carries {iarray[63] * 1e3:.4g} mA at code 63, under 90 percent "
+            f"of {FULLSCALE * 1e3:.3g} mA, so the bias has not fully started")
 
     # sign check, since an inverted decoder passes INL and DNL
     if not vdiff[63] > vdiff[0]:
@@ -63,7 +43,10 @@ def main(argv):
         ("lsb_mv", lsb * 1e3),
         ("dnl_worst_code", dnl_code),
         ("inl_worst_code", inl_code),
-        ("hold_motion_lsb", motion),
+        ("hold_motion_lsb", float(staircase.motion.max())),
+        ("hold_periods", staircase.periods),
+        ("latency_ps", staircase.capture.latency * 1e12),
+        ("switch_delay_ps", float(staircase.capture.delays.max()) * 1e12),
     ]
 
 

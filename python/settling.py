@@ -12,10 +12,13 @@ def rising_edges(t, v, threshold):
     return crossings(t, v - threshold, 0.0, 1)
 
 
-def settle_errors(t, vdiff, opens, period, codes, static_levels):
+def settle_errors(t, vdiff, opens, period, codes, static_levels, closes=None):
+    """Largest error of each code against its static level, in LSB, from mid-sample (half a period
+    after its opening edge) until closes, by default a period after the opening."""
     t = np.asarray(t, dtype=float)
     vdiff = np.asarray(vdiff, dtype=float)
     opens = np.asarray(opens, dtype=float)
+    closes = opens + period if closes is None else np.asarray(closes, dtype=float)
     codes = np.asarray(codes)
     levels = np.asarray(static_levels, dtype=float)
     if t.ndim != 1 or t.shape != vdiff.shape or t.size < 2:
@@ -26,6 +29,10 @@ def settle_errors(t, vdiff, opens, period, codes, static_levels):
         raise ValueError("record, openings or static levels hold non-finite values")
     if opens.shape != codes.shape or opens.ndim != 1:
         raise ValueError(f"{opens.size} openings for {codes.size} codes")
+    if closes.shape != opens.shape:
+        raise ValueError(f"{closes.size} window ends for {opens.size} openings")
+    if not np.all(np.isfinite(closes)):
+        raise ValueError("window ends hold non-finite values")
     if not period > 0:
         raise ValueError(f"bad period {period}")
     if levels.ndim != 1 or levels.size < 2:
@@ -37,12 +44,13 @@ def settle_errors(t, vdiff, opens, period, codes, static_levels):
     if not lsb > 0:
         raise ValueError(f"static levels do not rise from the first code to the last (LSB {lsb:.6g} V)")
 
-    # mid-sample to next opening, every period/64 and at each simulator point
+    # mid-sample to the window's end, 33 points and every simulator point
     steps = 32
     errors = np.empty(opens.size)
-    for k, (opening, code) in enumerate(zip(opens, codes.astype(int))):
+    for k, (opening, last, code) in enumerate(zip(opens, closes, codes.astype(int))):
         first = opening + period / 2
-        last = opening + period
+        if not last > first:
+            raise ValueError(f"window of code index {k} ends at {last:.6g} s, before its mid-sample at {first:.6g} s")
         if first < t[0] or last > t[-1]:
             raise ValueError(
                 f"window of code index {k} ({first:.6g} s to {last:.6g} s) "

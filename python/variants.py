@@ -111,18 +111,18 @@ def crossing_jobs():
 
     # the ramp with codes launched at the rising edge of CLK
     def launch_at_edge(text):
-        return sub(text, "alterparam clkon=1\n", "alterparam clkon=1\nalterparam tlaunch=0\n", "ramp.sp")
+        return sub(text, "alter vmode dc = 1\n", "alterparam tlaunch=0\nreset\nalter vmode dc = 1\n", "ramp.sp")
     for corner in ("ss_hot", "ff_hot"):
         job = f"edge_{corner}_ramp"
         # the ramp's first code moves to 4 ns; the static staircase before it keeps its 150 ps launch
-        post = ("post_ramp.py --fs 1e9 --launch0 4.15e-9 --hold 1.5e-9 --launch 150e-12",
-                "post_ramp.py --fs 1e9 --launch0 4.0e-9 --hold 1.5e-9 --launch 150e-12")
+        post = ("post_ramp.py --fs 1e9 --launch0 4.15e-9 --launch 150e-12",
+                "post_ramp.py --fs 1e9 --launch0 4.0e-9 --launch 150e-12")
         jobs.append((job, prepare(job, "ramp", corner, edit_bench=launch_at_edge, post=post), "ramp", corner))
 
     # the tone with codes launched at the setup limit
     def launch_at_limit(name, text):
         if name == "harness.inc":
-            return sub(text, "tlaunch=150p", "tlaunch=400p", name)
+            return sub(text, "tlaunch=150p", "tlaunch=550p", name)
         return text
     job = "setup_ss_hot_spectrum"
     jobs.append((job, prepare(job, "spectrum", "ss_hot", edit_files=launch_at_limit), "spectrum", "ss_hot"))

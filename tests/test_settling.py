@@ -89,3 +89,31 @@ def test_window_must_be_covered():
         settle_errors(time, output, opens + 0.5 * PERIOD, PERIOD, codes, static)
     with pytest.raises(ValueError, match="do not rise"):
         settle_errors(time, output, opens, PERIOD, codes, static[::-1])
+
+
+def test_window_ends_at_given_edges():
+    static = levels()
+    codes = np.arange(6)
+    time, opens, output = record(codes, static)
+    # a late move at 0.95 of a period after the opening, inside the default window, outside one
+    # that closes at 0.9 of a period
+    output = output + 0.3 * LSB * (time > opens[3] + 0.95 * PERIOD) * (time < opens[3] + PERIOD)
+    errors = settle_errors(time, output, opens, PERIOD, codes, static)
+    assert errors[3] == pytest.approx(0.3, abs=0.005)
+    closed = settle_errors(time, output, opens, PERIOD, codes, static, opens + 0.9 * PERIOD)
+    assert closed[3] < 0.01
+    later = settle_errors(time, output, opens, PERIOD, codes, static, opens + np.where(codes == 3, 1.0, 0.9) * PERIOD)
+    assert np.argmax(later) == 3
+
+
+@pytest.mark.parametrize("closes, words", [
+    (lambda opens: opens + 0.4 * PERIOD, "before its mid-sample"),
+    (lambda opens: opens[:-1] + PERIOD, "window ends for"),
+    (lambda opens: np.where(np.arange(opens.size) == 2, np.nan, opens + PERIOD), "non-finite"),
+])
+def test_bad_window_ends(closes, words):
+    static = levels()
+    codes = np.arange(4)
+    time, opens, output = record(codes, static)
+    with pytest.raises(ValueError, match=words):
+        settle_errors(time, output, opens, PERIOD, codes, static, closes(opens))

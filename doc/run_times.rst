@@ -17,71 +17,65 @@ are somewhat high.
      - tt (s)
      - ss_hot (s)
    * - static
-     - 64 codes of 1.5 ns, CLK low
-     - 121
-     - 105
+     - 64 codes at 1 GS/s with the clock running, one period a code (two at ss)
+     - 115
+     - 143
    * - ramp
-     - 64 static levels of 1.5 ns, then 132 periods at 1 GS/s
-     - 378
+     - the static staircase, then 132 periods at 1 GS/s
      - 317
+     - 284
    * - spectrum
      - 136 periods at 1 GS/s
-     - 261
-     - 219
+     - 255
+     - 168
    * - spectrum_2g
      - 136 periods at 2 GS/s
-     - 198
-     - 166
+     - 156
+     - 146
    * - glitch
      - 14.5 ns, 10 ps maximum step
-     - 38
      - 39
+     - 35
    * - latch
-     - 11.5 ns
-     - 28
-     - 21
+     - 11.5 ns at 1 GS/s and 5 ns at 2 GS/s
+     - 49
+     - 43
    * - timing
-     - two runs of 19.5 ns
-     - 80
-     - 72
+     - two runs of 20 ns at 1 GS/s and two of 10.5 ns at 2 GS/s
+     - 183
+     - 146
    * - weights
      - model block runs (20 operating points, two AC runs, 11.5 ns whole circuit), model in Icarus
-     - 29
+     - 41
      -
    * - model
      - the block runs above, the model's tone, and 136 periods at 1 GS/s on the transistors
-     - 251
-     - 241
+     - 373
+     -
    * - logic
      - the front end and the model in Icarus, no corners
-     - 12
+     - 13
      -
    * - flow
      - the front end through the stock OpenROAD flow, no corners
-     - 57
+     - 60
      -
 
-The model benches' times were taken with ``/usr/bin/time -v`` around ``signoff sim``, the
-logic and flow times from single runs of their commands. Only the model bench was timed at
-ss_hot, outside CI.
+These are the user and system seconds of single ``signoff sim`` runs of the circuits with master
+latches, taken with ``/usr/bin/time`` or the shell's ``time``, while other runs shared the
+machine's eight cores, so they are somewhat high. The static time at tt ranged from 115 to 164 s
+with the load; the ramp at tt is the longest run of spectrum length, against the 8-minute budget.
 
-The extracted array roughly doubled every run against the schematic array (the ramp took 192 s at
-tt before). The longest run of spectrum length is the ramp at 378 s at tt, against the 8-minute
-budget. A whole ``signoff run signoff/piadac.toml`` of commit 48f23f3 (every bench at the four
-corners, the static bench's 30 mismatch samples at tt, and the two faults) took 24 minutes on eight
-cores, with the runs above sharing the machine. The whole ``.ci/run`` on a clean clone of commit b740be5 with an empty HOME (tests, the layout, both
-configurations and the three faults) took 16 minutes 54 s on eight cores and 122 CPU-minutes, with
-nothing else running. With the model, logic and flow benches and the fourth fault, ``.ci/run`` on a clean clone of commit
-d726942 with an empty HOME took 20 minutes 2 s on eight cores and 138 CPU-minutes, with nothing
-else running. The first circuits took 12 minutes 10 s of one core
-for the bin-61 tone at ss_hot at ``reltol=1e-4`` (``doc/notes/run_time.rst``).
+CI_TIME
 
 Halved step
 -----------
 
 Each bench ran once more at tt with every maximum step halved (10 ps, and 5 ps for the glitch and
-the 2 GS/s tone), by ``python3 python/variants.py halved``. No figure moves by more than the plan's
-0.5 dB or 0.05 LSB.
+the 2 GS/s tone), by ``python3 python/variants.py halved``, on the single-latch cells of commit
+48f23f3. No figure moves by more than the plan's 0.5 dB or 0.05 LSB. With the master latches only
+the static bench was run again at half its step, and it moves INL and DNL by under 0.0001 LSB
+(``doc/notes/static_staircase.rst``); the other benches were not.
 
 .. list-table::
    :header-rows: 1

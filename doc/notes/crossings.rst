@@ -165,3 +165,55 @@ and B2, B1 and B0 turn on while OUTN sits at its lowest. The VBC change that men
 room to spare, and a lower VBC pushes the source devices toward triode instead. A VBC that
 tracks VDDD, or switch drivers whose high level does not follow VDDD, would serve both cases;
 neither is built, and the case stands in ``signoff/pending`` (crossing_vddd_high_settle).
+
+Master latches at the crossings
+-------------------------------
+
+With the master latches, the balanced clock and the true-only decoder the latch and timing benches
+ran once more at the four crossings, with ``signoff sim`` of a copy of ``signoff/piadac.toml`` that
+adds the crossings as corners (the tables of ``python/variants.py``). The static bench, the ramp and
+the tone were not run again at the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - CK to crossing (ps)
+     - Cell skew (ps)
+     - CK high at 2 GS/s (percent)
+     - Hold, 1 / 2 GS/s (ps)
+     - Setup, 1 / 2 GS/s (ps)
+   * - ff_cold_lowres
+     - 107.9
+     - 1.14
+     - 49.5
+     - not measured
+     - missed at 1 GS/s
+   * - ff_hot_low
+     - 160.7
+     - 2.01
+     - 49.0 to 50.1
+     - 281.9 / 92.5
+     - 43.9 / 94.3
+   * - ss_hot_vddd_high
+     - 164.3
+     - 1.60
+     - 47.5 to 48.9
+     - 278.3 / 86.3
+     - 46.4 / 99.7
+   * - ss_cold_vddd_low
+     - 247.7
+     - 1.61
+     - 47.1 to 47.6
+     - 207.3 / 22.2
+     - 70.6 / 119.7
+
+Missed: the 1 GS/s setup limit at ff, -20 C
+-------------------------------------------
+
+At ff, 1.32 V and -20 C a code launched at the 550 ps setup limit reaches the master latch of T7
+only 41.6 ps (50 percent points) before CK rises, since the insertion is shortest there (241 ps),
+and the cell toggles twice more than its codes ask. The clock's insertion sits between this limit
+and the 2 GS/s hold limit at ss_hot, which has 6.7 ps to spare (``doc/notes/clock_insertion.rst``),
+so a longer insertion would move the miss there. The case stands in ``signoff/pending``
+(crossing_ff_cold_setup).

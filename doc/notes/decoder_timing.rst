@@ -80,10 +80,16 @@ timing bench at tt:
 2. Complement lines with their own input inverter and pass gate, the dual gate, and an equal
    output inverter on every latch pin: 53.4 ps.
 3. Split stacks with swapped inputs, and the sizes searched as above: 32.6 ps.
+4. The true-only decoder behind the master latches (a small input inverter, a buffer, one split
+   nand or nor a cell and an output inverter), with the gates sized for equal rising and falling
+   paths: 36.1 ps at tt, with paths of 174 to 210 ps. Before the resizing the falling outputs
+   were 27 ps slower than the rising ones; the rest is the two-input case.
 
 A series device that limits the parallel branches, tried in the scratch deck, gave 45 to 64 ps,
 since the stacks it adds have two-input effects of their own. A blocking device on the second
-parallel branch had given 100 ps before. The spread row stays open in ``signoff/pending`` with its
-best figure. Meeting it will likely need a gate whose output edge does not depend on how many of
-its inputs switch, such as a decode ahead of a retiming stage, which changes the architecture and
-needs its own review.
+parallel branch had given 100 ps before.
+
+The master latches took the spread out of the cells' switching: every cell switches on CK
+rising, whatever the path of its code, and the spread only narrows the window that the clock's
+insertion must hit (``doc/notes/clock_insertion.rst``). The row carries its four records as
+out of reach and stays printed as unmet.

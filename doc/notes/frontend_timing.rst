@@ -209,3 +209,13 @@ macro's own 85 C. The setup limit of 400 ps leaves the macro 40.6 ps of setup ma
 corner, so it can't move by the 69 ps needed, and it is not moved. The platform's slow Liberty is at
 125 C, 40 C above the macro's slowest corner, and this machine has no Liberty for ihp-sg13g2 at
 85 C.
+
+Fix: master latches in the macro
+--------------------------------
+
+The macro's cells now take each code at CK rising through a master latch (``doc/notes/master_latch.rst``),
+so its setup limit moved to 550 ps after the rising edge of CLK at 1 GS/s, and its D pins carry at
+most 10 fF (7.8 to 8.5 fF in the timing bench) instead of 88 fF. The SDC gives the outputs a maximum
+output delay of the period less 0.55 ns into 10 fF. ``python3 python/flow_bench.py`` then reports
+0.0227 ns of slack at the slow corner, where the worst path is now an input into the register (the
+output paths keep 0.124 ns), 0.1536 ns at the fast corner and no route violation.

@@ -29,3 +29,21 @@ At ss_hot a code only reaches the switches about 450 ps after its launch (decode
 latch), so with 1.25 ns holds code 48 still moved by 0.11 LSB over the last quarter of its hold. The
 holds are 1.5 ns in the static bench and in the static part of the ramp bench, which leaves about
 seven time constants of ss_hot before each level is read.
+
+With the master latches
+-----------------------
+
+A master and a de-glitch latch in series pass nothing with CLK stopped, so the staircase now runs
+with the clock at 1 GS/s. Each code is launched 150 ps after a rising edge of CLK and is taken by
+the next rising edge of CK at the cells. The post finds that edge for every code from the switch
+pairs' crossings in the same run, so the latency is measured, never assumed (727 ps at tt, 916 ps
+at ss_hot). Each level is read an eighth of a period before the edge that captures the next code,
+because the clock block kicks the output by 0.01 to 0.05 LSB from 50 to 100 ps before the CK edge
+at the cells, and hold_motion_lsb is the span of the output over the eighth of a period before each
+read.
+
+One code a period settles to the hold-motion row at tt, ss_cold and ff_hot, but at ss_hot the
+larger carries still moved by 0.052 LSB and INL read 0.080 against 0.053 LSB with two periods. The
+staircase therefore holds each code two periods where VDDA is 1.08 V. At tt, two periods move INL by
+0.0034 LSB and DNL by 0.0009 LSB against one, and a maximum step of 10 ps moves them by under
+0.0001 LSB against 20 ps, so 20 ps stands.

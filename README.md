@@ -6,25 +6,27 @@ each, steered by differential NMOS switch pairs into two 200 ohm rsil loads tied
 full scale and 0.4 V peak of differential swing. The three MSBs drive seven equal cells through a
 pseudo-thermometer decoder (a 2-to-3 thermometer decoder plus the third bit, so the MSB segment
 switches as 2(T)+1(B)), and the three LSBs drive binary cells of 4, 2 and 1 units through a dummy
-decoder of equal delay. Every cell is re-timed by a de-glitch latch clocked by the inverted input
-clock, delayed by the clock path (the latch clock delay technique of "Six-bit 2.7-GS/s 5.4-mW Nyquist
-complementary metal-oxide semiconductor digital-to-analogue converter for ultra-wideband
-transceivers", Chen, Ting and Chang, sections 2 and 3). Every block is hand-written SPICE on sg13_lv
-MOS, rsil and cap_cmim.
+decoder of equal delay. Every cell is re-timed by a master latch and a de-glitch latch in series,
+clocked by CK and its complement CKB, where CK is the input clock inverted and delayed by the clock
+path (the latch clock delay technique of "Six-bit 2.7-GS/s 5.4-mW Nyquist complementary
+metal-oxide semiconductor digital-to-analogue converter for ultra-wideband transceivers", Chen, Ting
+and Chang, sections 2 and 3). The master latches take the code at CK rising, when the de-glitch
+latches open, so every cell switches on one clock edge from settled data whatever its decoder path.
+Every block is hand-written SPICE on sg13_lv MOS, rsil and cap_cmim.
 
 ```
-          D[5:0] (50 ohm)                       CLK (50 ohm)
-              |                                      |
-   +----------v-----------+                 +--------v--------+
-   | decoder              |                 | clock tree      |
-   |  D5 D4 -> 2-to-3 th. |                 |  3 inverting    |
-   |  D3    -> dummy gate |                 |  stages         |
-   |  D2..0 -> dummy gates|                 +--------+--------+
-   +----------+-----------+                          | CK1..CK10
-              | 10 cells, true and complement        |
-   +----------v--------------------------------------v---+
-   | 10 de-glitch latches + switch drivers               |
-   +----------+------------------------------------------+
+          D[5:0] (50 ohm)                        CLK (50 ohm)
+              |                                       |
+   +----------v-----------+                  +--------v--------+
+   | decoder, true only   |                  | clock           |
+   |  D5 D4 -> 2-to-3 th. |                  |  insertion from |
+   |  D3    -> dummy gate |                  |  decoder gates, |
+   |  D2..0 -> dummy gates|                  |  CK and CKB     |
+   +----------+-----------+                  +--------+--------+
+              | T1..T7, B2..B0                        | CK1..CK10, CKB1..CKB10
+   +----------v---------------------------------------v---+
+   | 10 cells: master latch, de-glitch latch, driver     |
+   +----------+-------------------------------------------+
               | SW1..SW10, SWB1..SWB10
    +----------v-----------+      VBN, VBC   +-----------------+
    | array: 63 units      |<----------------| cascode bias    |<-- IREF
@@ -85,27 +87,29 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. Until the
 not met or not built stand in [signoff/pending](signoff/pending) with their reasons, and
 `signoff run` ends with `SIGNOFF OPEN`. They are:
 
-- decoder_spread, the project's own row, missed after three recorded attempts
-  ([doc/notes/decoder_timing.rst](doc/notes/decoder_timing.rst)). The hold and setup margins that
-  the spread budget protects are met at every corner with the setup limit of 400 ps.
-- flow_slack_slow, the front end's slack at the kit's slow corner
-  ([doc/notes/frontend_timing.rst](doc/notes/frontend_timing.rst)).
+- decoder_spread, the project's own row, missed after four recorded attempts and carried as out of
+  reach ([doc/notes/decoder_timing.rst](doc/notes/decoder_timing.rst)). The master latches took
+  the spread out of the cells' switching, and the hold and setup margins that it narrows are met at
+  every corner at both rates.
 - The ramp's settling at ss with VDDA at 1.08 V and VDDD at 1.32 V, a crossing run outside CI
-  ([doc/notes/crossings.rst](doc/notes/crossings.rst)).
+  ([doc/notes/crossings.rst](doc/notes/crossings.rst)), and the parts not built yet: the unit
+  resized under its switch and VBC from a replica loop, the drawn cells and clock, the model's
+  messages for bad inputs, and the on-chip reference.
 
-The stretch SFDR at 2 GS/s is missed at the slow corners. At 2 GS/s the latch clock's high phase is a
-runt pulse there, because the clock chain is skewed toward its closing edge to hold the 1 GS/s
-margins, and a code launched 150 ps after the rising edge arrives late as well. A stretch row gates
-nothing, and signoff does not take one in its pending list, so it is written here. Power is within
-its row but above the plan's 4.6 mW budget, because the latch drivers and cores were sized for the
-drawn switch lines ([doc/notes/switch_lines.rst](doc/notes/switch_lines.rst)), and the output time
-constant is above the plan's 60 ps ([doc/notes/output_pole.rst](doc/notes/output_pole.rst)).
+The stretch rows are printed and gate nothing, and signoff does not take them in its pending list,
+so they are written here: SFDR at 2 GS/s and the midscale glitch impulse (see the table). Power is
+within its row but above the plan's 6.3 mW budget, because VDDD takes 4.0 mW at tt against 3.6 mW,
+and the output time constant is above the plan's 60 ps
+([doc/notes/output_pole.rst](doc/notes/output_pole.rst)).
+
+Every whole-circuit bench starts the cells at code 0 by an initial condition, because with CLK low
+the master latches hold at the operating point and would leave every unit with both switches off
+([doc/notes/start_state.rst](doc/notes/start_state.rst)). A macro that powers up settles its bias
+within tens of nanoseconds of the first clocked codes.
 
 Outside CI, each block's shortest bench ran at the other crossings of the supply and temperature
-ranges, the ramp ran with codes launched at the rising edge of CLK, and the tone with codes launched
-at the 400 ps setup limit ([doc/notes/crossings.rst](doc/notes/crossings.rst)). Halving the maximum
-time step moves no figure by more than 0.03 dB or 0.003 LSB
-([doc/run_times.rst](doc/run_times.rst)). Long spectra and the mismatch yield over 1000 samples run
+ranges ([doc/notes/crossings.rst](doc/notes/crossings.rst), recorded for the single-latch cells and
+not yet repeated for the master latches). Long spectra and the mismatch yield over 1000 samples run
 on the model ([doc/longspec.rst](doc/longspec.rst)).
 
 ## Model
@@ -138,7 +142,8 @@ the rising edge of CLK, a synchronous reset to mid-scale code 32, and a format s
 front end and the model together and checks both the code and the model's settled output, and the
 reset test. `python/flow_bench.py` takes the front end through the stock OpenROAD flow of the PDK
 (`flow/`) at 1 GHz with the slow and fast corners and a 5 percent derate, with the outputs
-constrained to the macro's data window (no hold time, stable 400 ps after the rising edge of CLK).
+constrained to the macro's data window (no hold time, stable 550 ps after the rising edge of CLK, into
+the 10 fF that the d_pin row holds every D pin to).
 
 ## Layout
 
@@ -176,10 +181,10 @@ make spectrum FS=1G BIN=61 # the coherent bin-61 tone at 1 GS/s and its SFDR
 | Command | What it does |
 |---|---|
 | `make budget` | unit-source area from the mismatch relation with the PDK's constants, and INL and DNL yield against sigma(I)/I for the segmented and the plain binary array (`doc/budget_yield.png`) |
-| `make static CORNER=ss` | the 64-code static transfer (a transient staircase with CLK held low, since a DC sweep of the whole circuit stalls in gmin stepping) and its INL, DNL and full-scale current, at one corner or at every corner of a process |
+| `make static CORNER=ss` | the 64-code static transfer (a transient staircase with the clock running, since a DC sweep of the whole circuit stalls in gmin stepping) and its INL, DNL and full-scale current, at one corner or at every corner of a process |
 | `make spectrum FS=1G BIN=61` | a coherent 128-sample tone and its SFDR and supply power (`FS=2G` for the stretch rate, `CORNER=` as above) |
 | `make ramp`, `make glitch` | the 1 GS/s up-down ramp's settling error, and the midscale glitch impulse |
-| `make timing`, `make latch` | block benches on the whole circuit: hold and setup margins at the latch pins, and the latch and driver delay and skew |
+| `make timing`, `make latch` | block benches on the whole circuit: hold and setup margins at the master latch pins at 1 and 2 GS/s with the D and CLK pin capacitance, and the latch and driver delay, skew and CK's high phase at 2 GS/s |
 | `make layout` | draws the array (`layout/array.py`) into `build/layout/piadac_array.gds`, which every bench then simulates as its extracted netlist |
 | `make extract` | draws the array, runs `signoff run signoff/array.toml` (DRC, LVS and the array's own full-scale row) and writes the extracted netlist to `build/extracted/piadac_array.spice` |
 | `make model`, `make weights` | the model benches at one corner: the bin-61 tone of the model against the transistors', and the model's cell weights |
@@ -198,8 +203,8 @@ ff_hot (1.32 V, 85 C).
 
 | Pin | Direction | Function |
 |---|---|---|
-| D5 .. D0 | in | offset-binary code on VDDD levels; may change from the rising edge of CLK and must be stable 400 ps after it at 1 GS/s |
-| CLK | in | sample clock, 50 percent duty |
+| D5 .. D0 | in | offset-binary code on VDDD levels, at most 10 fF; may change from the rising edge of CLK (from 50 ps after it at 2 GS/s) and must be stable 550 ps after it at 1 GS/s (250 ps at 2 GS/s) |
+| CLK | in | sample clock, 50 percent duty, at most 30 fF |
 | IREF | in | 63.5 uA sunk from VDDA (full scale is 31.5 x IREF) |
 | OUTP, OUTN | out | differential output, 200 ohm rsil load to VDDA on each; v(OUTN) - v(OUTP) rises with the code |
 | VDDA | supply | 1.2 V, loads and bias |

@@ -33,15 +33,20 @@ module piadac_tb;
     $fdisplay(file, "%.17g %.17g %.17g", stamp, dut.outp, dut.outn);
   endtask
 
+  // CLK high for the first half of each of count periods
+  task automatic drive_clock(input int count, input real length);
+    for (int n = 0; n < count; n++) begin
+      wait_until(n * length);
+      clk = 1'b1;
+      wait_until((n + 0.5) * length);
+      clk = 1'b0;
+    end
+  endtask
+
   task automatic run_tone;
     d = tone_code(-1);
     fork
-      for (int n = 0; n < PERIODS; n++) begin
-        wait_until(n * period);
-        clk = 1'b1;
-        wait_until((n + 0.5) * period);
-        clk = 1'b0;
-      end
+      drive_clock(PERIODS, period);
       for (int n = 0; n < PERIODS; n++) begin
         wait_until(n * period + LAUNCH);
         d = tone_code(n);
@@ -67,12 +72,7 @@ module piadac_tb;
 
     d = 6'd0;
     fork
-      for (int n = 0; n <= 64; n++) begin
-        wait_until(n * hold);
-        clk = 1'b1;
-        wait_until((n + 0.5) * hold);
-        clk = 1'b0;
-      end
+      drive_clock(65, hold);
       for (int n = 0; n < 64; n++) begin
         wait_until(n * hold + hold / 4);
         d = n;
@@ -88,12 +88,7 @@ module piadac_tb;
     period = 1000.0;
     d = first;
     fork
-      for (int n = 0; n < STEP_PERIODS; n++) begin
-        wait_until(n * period);
-        clk = 1'b1;
-        wait_until((n + 0.5) * period);
-        clk = 1'b0;
-      end
+      drive_clock(STEP_PERIODS, period);
       begin
         wait_until(1.5 * period + dut.t_ins + shift);
         d = second;

@@ -84,3 +84,12 @@ def run_post():
             figures[name] = float(value)
         return result, figures
     return run
+
+
+def assert_fails(result, *words):
+    assert result.returncode == 1
+    assert result.stdout == ""
+    message = result.stderr.strip()
+    assert message and "\n" not in message, result.stderr
+    for word in words:
+        assert word in message, message

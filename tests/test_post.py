@@ -3,22 +3,13 @@ import os
 import numpy as np
 import pytest
 
-from conftest import ROOT, raw_text
+from conftest import ROOT, assert_fails, raw_text
 from switching import WEIGHTS, cell_states
 
 LSB = 12.7e-3
 PERIOD = 1e-9
 VDDD = 1.2
 TAU = 60e-12
-
-
-def assert_fails(result, *words):
-    assert result.returncode == 1
-    assert result.stdout == ""
-    message = result.stderr.strip()
-    assert message and "\n" not in message, result.stderr
-    for word in words:
-        assert word in message, message
 
 
 def test_usage_errors(tmp_path, run_post):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from conftest import raw_text
+from conftest import assert_fails, raw_text
 from staircase import GATES, Capture, capture_edges, next_edges, read_staircase
 from switching import cell_states
 
@@ -67,15 +67,6 @@ def staircase_record(levels, latency=0.71e-9, iarray=2.01e-3, tail=0.3 * PERIOD,
 
 def write(folder, name, vectors):
     (folder / name).write_bytes(raw_text([("Transient Analysis", vectors)]))
-
-
-def assert_fails(result, *words):
-    assert result.returncode == 1
-    assert result.stdout == ""
-    message = result.stderr.strip()
-    assert message and "\n" not in message, result.stderr
-    for word in words:
-        assert word in message, message
 
 
 def run_static(folder, run_post, vectors):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from conftest import raw_text
+from conftest import assert_fails, raw_text
 from switching import (WEIGHTS, cell_states, crossings, group_skew, pair_crossings, switch_delays,
                        switching_steps)
 
@@ -126,13 +126,6 @@ def write_runs(folder, records, fault=None):
                 continue
             fault[1](vectors)
         (folder / name).write_bytes(raw_text([("Transient Analysis", vectors)]))
-
-
-def assert_fails(result, *words):
-    assert result.returncode == 1
-    message = result.stderr.strip()
-    for word in words:
-        assert word in message, message
 
 
 # latch bench post-processing

@@ -31,5 +31,7 @@ cross-coupled keeper that holds both nodes while CK is high. Both data gates of 
 latch are written from equal gates, and they are settled while that latch holds, so its flip does
 not depend on how they were driven. The de-glitch latch is the clocked-inverter core of
 ``doc/notes/latch_core.rst``, clocked from CK and CKB as distributed. Its clocked devices shrank to
-3 and 6 um and its data devices to 2 and 4 um, which cuts the clock load, and CK to the switch-pair
-crossing is still about 143 ps at tt.
+3 and 6 um and its data devices to 1.5 and 3 um, which cuts the clock load. CK to the switch-pair
+crossing is 158 ps at tt and 250 ps at ss_hot in the latch bench. A code that reaches the master
+at the setup limit is still taken at its own edge, but it crosses later, up to 341 ps after CK
+rises at ss_cold (timing bench).

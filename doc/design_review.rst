@@ -143,7 +143,7 @@ First circuits
        flip it when CK rises, so both directions are the same mirrored circuit.
      - sfdr row at every corner; row on_off_skew (2 ps) of the latch block bench at every corner.
      - done: the core stays as the de-glitch latch behind the master, and a cell turning on and one
-       turning off cross within 1.12 ps of each other at every corner (``doc/notes/latch_core.rst``)
+       turning off cross within 1.14 ps of each other at every corner (``doc/notes/latch_core.rst``)
    * - R12
      - Clock insertion was 138 ps at tt and the complement outputs passed three stages, so the
        shortest data path was 40 ps.
@@ -172,14 +172,14 @@ First circuits
      - serious
      - A faster latch core and a single inverting driver, 300 ps budget at every corner.
      - Row latch_delay (300 ps) of the latch block bench at every corner; settle row at every corner.
-     - done with the master latches: 157.8, 247.9, 250.2 and 115.5 ps at tt, ss_cold, ss_hot and
+     - done with the master latches: 157.7, 247.7, 250.0 and 115.7 ps at tt, ss_cold, ss_hot and
        ff_hot (``doc/notes/master_latch.rst``)
    * - R16
      - Once the shortest path is lengthened for hold, a wide decoder spread closes the setup window.
      - serious
      - Decoder spread at most 15 ps at tt.
      - Rows decoder_spread (tt) and setup_margin (every corner) of the timing block bench.
-     - open: the spread is 36.1 ps at tt after four recorded attempts and is carried as out of
+     - open: the spread is 35.7 ps at tt after four recorded attempts and is carried as out of
        reach; the setup and hold margins it narrows are met at every corner at both rates
        (``doc/notes/decoder_timing.rst``, ``signoff/pending``)
    * - R17
@@ -343,7 +343,7 @@ Second revision
      - Timing bench at both limits and both rates at every corner, with every cell checked to take
        each code at its own edge.
      - done: t_ins 352, 530, 541 and 259 ps at tt, ss_cold, ss_hot and ff_hot; the thinnest
-       margins are 6.7 ps of 2 GS/s hold at ss_hot and 25.8 ps of 1 GS/s setup at ff_hot
+       margins are 6.6 ps of 2 GS/s hold at ss_hot and 25.8 ps of 1 GS/s setup at ff_hot
    * - R32
      - A static staircase with the clock running would take 300 to 350 CPU-seconds a run, and CI 45 to
        60 minutes.

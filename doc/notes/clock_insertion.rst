@@ -33,6 +33,6 @@ the transmission gate of the CKB path were widened, so every edge in the clock b
 inside a half period at 2 GS/s and the insertion is the same at both rates within 10 ps. Two
 inverters then set the insertion. The timing bench reads it as 352 ps at tt, 530 ps at ss_cold,
 541 ps at ss_hot and 259 ps at ff_hot, and every margin is positive at every corner. The thinnest
-are the 2 GS/s hold at ss_hot (6.7 ps) and the 1 GS/s setup at ff_hot (25.8 ps). A code launched at
-the 1 GS/s setup limit is taken at its own edge, but its switch pair crosses up to 341 ps after
+are the 2 GS/s hold at ss_hot (6.6 ps) and the 1 GS/s setup at ff_hot (25.8 ps). A code launched at
+the 1 GS/s setup limit is taken at its own edge, but its switch pair crosses up to 351 ps after
 CK rises (at ss_cold), against about 250 ps for a code that arrives early.

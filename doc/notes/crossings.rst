@@ -214,6 +214,6 @@ Missed: the 1 GS/s setup limit at ff, -20 C
 At ff, 1.32 V and -20 C a code launched at the 550 ps setup limit reaches the master latch of T7
 only 41.6 ps (50 percent points) before CK rises, since the insertion is shortest there (241 ps),
 and the cell toggles twice more than its codes ask. The clock's insertion sits between this limit
-and the 2 GS/s hold limit at ss_hot, which has 6.7 ps to spare (``doc/notes/clock_insertion.rst``),
+and the 2 GS/s hold limit at ss_hot, which has 6.6 ps to spare (``doc/notes/clock_insertion.rst``),
 so a longer insertion would move the miss there. The case stands in ``signoff/pending``
 (crossing_ff_cold_setup).

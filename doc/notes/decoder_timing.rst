@@ -82,7 +82,7 @@ timing bench at tt:
 3. Split stacks with swapped inputs, and the sizes searched as above: 32.6 ps.
 4. The true-only decoder behind the master latches (a small input inverter, a buffer, one split
    nand or nor a cell and an output inverter), with the gates sized for equal rising and falling
-   paths: 36.1 ps at tt, with paths of 174 to 210 ps. Before the resizing the falling outputs
+   paths: 35.7 ps at tt, with paths of 174 to 210 ps. Before the resizing the falling outputs
    were 27 ps slower than the rising ones; the rest is the two-input case.
 
 A series device that limits the parallel branches, tried in the scratch deck, gave 45 to 64 ps,

@@ -33,5 +33,5 @@ not depend on how they were driven. The de-glitch latch is the clocked-inverter 
 ``doc/notes/latch_core.rst``, clocked from CK and CKB as distributed. Its clocked devices shrank to
 3 and 6 um and its data devices to 1.5 and 3 um, which cuts the clock load. CK to the switch-pair
 crossing is 158 ps at tt and 250 ps at ss_hot in the latch bench. A code that reaches the master
-at the setup limit is still taken at its own edge, but it crosses later, up to 341 ps after CK
+at the setup limit is still taken at its own edge, but it crosses later, up to 351 ps after CK
 rises at ss_cold (timing bench).

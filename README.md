@@ -49,35 +49,39 @@ array_fullscale, are the project's own.
 
 <!-- results: written by python/datasheet.py -->
 
-From `signoff run signoff/piadac.toml` (verdict OPEN, 2026-12-23 01:50 UTC) and `signoff run signoff/array.toml` (verdict PASS, 2026-12-23 01:51 UTC), on the sources of commit 3b3c6eb.
+From `signoff run signoff/piadac.toml` (verdict OPEN, 2026-12-23 08:16 UTC) and `signoff run signoff/array.toml` (verdict PASS, 2026-12-23 07:54 UTC), on the sources of commit 9d06dac.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Worst margin | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| inl | at most 0.5 | LSB | 0.1162 |  |  |  | 0.3838 | extracted | met |
-| dnl | at most 0.5 | LSB | 0.1349 |  |  |  | 0.3651 | extracted | met |
-| sfdr | at least 36 | dBc | 42.94 | 43.01 | 42.8 | 42.98 | 6.798 | extracted | met |
-| fullscale | 1.9 to 2.1 | mA | 2.006 | 1.989 | 1.983 | 2.026 | 0.07414 | extracted | met |
-| settle_tt | at most 0.5 | LSB | 0.1068 |  |  |  | 0.3932 | extracted | met |
-| settle | at most 0.5 | LSB | 0.1068 | 0.1463 | 0.41 | 0.0808 | 0.09 | extracted | met |
-| power | at most 8 | mW | 7.237 |  |  |  | 0.7629 | extracted | met |
-| model_agreement | at most 3 | dB | 0.01452 |  |  |  | 2.985 | model and extracted | met |
-| sfdr_2g | at least 36 | dBc | 42.57 | 27.37 | -30.62 | 42.45 | -66.62 | extracted | missed (stretch) |
-| glitch | at most 0.5 | pV*s | 0.07069 | 0.1455 | 0.1589 | 0.01101 | 0.3411 | extracted | met (stretch) |
+| inl | at most 0.5 | LSB | 0.1207 |  |  |  | 0.3793 | extracted | met |
+| dnl | at most 0.5 | LSB | 0.1393 |  |  |  | 0.3607 | extracted | met |
+| sfdr | at least 36 | dBc | 42.99 | 43.02 | 42.86 | 42.98 | 6.858 | extracted | met |
+| fullscale | 1.9 to 2.1 | mA | 2.006 | 1.99 | 1.984 | 2.026 | 0.07441 | extracted | met |
+| settle_tt | at most 0.5 | LSB | 0.06928 |  |  |  | 0.4307 | extracted | met |
+| settle | at most 0.5 | LSB | 0.06928 | 0.1149 | 0.4741 | 0.06961 | 0.02593 | extracted | met |
+| power | at most 8 | mW | 6.583 |  |  |  | 1.417 | extracted | met |
+| model_agreement | at most 3 | dB | 0.06521 |  |  |  | 2.935 | model and extracted | met |
+| sfdr_2g | at least 36 | dBc | 42.58 | 41.21 | 38.6 | 42.52 | 2.596 | extracted | met (stretch) |
+| glitch | at most 0.5 | pV*s | 0.1078 | 0.3451 | 0.49 | 0.1097 | 0.01001 | extracted | met (stretch) |
 | logic_bench | at most 0 | count | 0 |  |  |  | 0 | RTL and model | met |
 | logic_reset | at most 0 | count | 0 |  |  |  | 0 | RTL and model | met |
 | flow_violations | at most 0 | count | 0 |  |  |  | 0 | routed front end | met |
-| flow_slack_slow | at least 0 | ns | -0.0693 |  |  |  | -0.0693 | routed front end | missed |
-| flow_slack_fast | at least 0 | ns | 0.1783 |  |  |  | 0.1783 | routed front end | met |
-| latch_delay | at most 300 | ps | 161 | 284.8 | 268.2 | 105.6 | 15.23 | extracted | met |
-| on_off_skew | at most 2 | ps | 0.2257 | 0.4723 | 0.304 | 0.3111 | 1.528 | extracted | met |
-| cell_skew | at most 5 | ps | 0.3734 | 2.067 | 1.095 | 0.6258 | 2.933 | extracted | met |
-| group_skew | at most 2 | ps | 0.08108 | 0.283 | 0.2219 | 0.01439 | 1.717 | extracted | met |
-| hold_margin | at least 0 | ps | 20.75 | 27.01 | 28.93 | 6.999 | 6.999 | extracted | met |
-| setup_margin | at least 0 | ps | 57.62 | 40.59 | 44.3 | 50.63 | 40.59 | extracted | met |
-| decoder_spread | at most 15 | ps | 34.66 |  |  |  | -19.66 | extracted | missed |
-| dnl_nominal | at most 0.5 | LSB | 0.003719 |  |  |  | 0.4963 | extracted | met |
-| hold_motion | at most 0.02 | LSB | 0.0002359 | 0.0009718 | 0.007151 | 0.0001881 | 0.01285 | extracted | met |
-| hold_motion_samples | at most 0.02 | LSB | 0.0002588 |  |  |  | 0.01974 | extracted | met |
+| flow_slack_slow | at least 0 | ns | 0.0227 |  |  |  | 0.0227 | routed front end | met |
+| flow_slack_fast | at least 0 | ns | 0.1536 |  |  |  | 0.1536 | routed front end | met |
+| latch_delay | at most 300 | ps | 157.7 | 247.7 | 250 | 115.7 | 50.03 | extracted | met |
+| on_off_skew | at most 2 | ps | 0.4662 | 0.7422 | 1.14 | 0.2745 | 0.8603 | extracted | met |
+| cell_skew | at most 5 | ps | 1.368 | 1.526 | 2.033 | 1.743 | 2.967 | extracted | met |
+| group_skew | at most 2 | ps | 0.4845 | 0.7566 | 1.034 | 0.2228 | 0.9665 | extracted | met |
+| ck_high_2g | 45 to 55 | percent | 48.05 | 47.09 | 46.48 | 49.5 | 1.477 | extracted | met |
+| hold_margin | at least 0 | ps | 293.5 | 207.3 | 190.9 | 337.4 | 190.9 | extracted | met |
+| setup_margin | at least 0 | ps | 36.91 | 70.6 | 79.3 | 25.76 | 25.76 | extracted | met |
+| hold_margin_2g | at least 0 | ps | 100.7 | 22.24 | 6.647 | 140.8 | 6.647 | extracted | met |
+| setup_margin_2g | at least 0 | ps | 89.55 | 119.7 | 126.2 | 74.24 | 74.24 | extracted | met |
+| d_pin | at most 10 | fF | 8.126 | 7.756 | 7.767 | 8.454 | 1.546 | extracted | met |
+| decoder_spread | at most 15 | ps | 35.71 |  |  |  | -20.71 | extracted | missed |
+| dnl_nominal | at most 0.5 | LSB | 0.004068 |  |  |  | 0.4959 | extracted | met |
+| hold_motion | at most 0.02 | LSB | 0.003363 | 0.0009765 | 0.0008786 | 0.003801 | 0.0162 | extracted | met |
+| hold_motion_samples | at most 0.02 | LSB | 0.004289 |  |  |  | 0.01571 | extracted | met |
 | model_weights | at most 0.5 | LSB | 1.211e-06 | 1.916e-07 | 6.969e-07 | 7.975e-06 | 0.5 | model and extracted | met |
 | array_fullscale | 1.9 to 2.1 | mA | 2.007 | 1.991 | 1.994 | 2.026 | 0.07393 | extracted | met |
 

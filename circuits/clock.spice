@@ -6,6 +6,7 @@
 * insertion, the decoder's own gates
 * an input inverter, a nor and a nand with one input tied and inverters, as on the decoder's
 * paths, so the insertion follows the decoder over the corners
+* 9 um of gate keeps the CLK pin under 30 fF (17.6 fF in the timing bench at tt)
 xinn s1 CLK VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xinp s1 CLK VDDD VDDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xnor s2 s1 VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -28,6 +29,7 @@ xs4p s4 s6 VDDD VDDD sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=2
 * phase split
 * CK takes one inverter where CKB takes an always-on transmission gate, so both have three
 * stages from s4
+* a1 and the gate are sized so that CK and CKB leave the pre-drivers within a few ps
 xan a1 s4 VSS VSS sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xap a1 s4 VDDD VDDD sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xtgn b1 VDDD s4 VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u

@@ -30,6 +30,7 @@ xpb Y B VDDD VDDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 .ends piadac_decoder_nand
 
 .subckt piadac_decoder_nor A B Y VDDD VSS
+* pull-downs and pull-ups sized together, so rising and falling paths match (27 ps apart before)
 xna Y A VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnb Y B VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * split pmos stack, as in the nand

@@ -66,7 +66,10 @@ latches, taken with ``/usr/bin/time`` or the shell's ``time``, while other runs 
 machine's eight cores, so they are somewhat high. The static time at tt ranged from 115 to 164 s
 with the load; the ramp at tt is the longest run of spectrum length, against the 8-minute budget.
 
-CI_TIME
+The whole ``.ci/run`` on a clean clone of commit 9d06dac with an empty HOME (tests, the layout,
+both configurations with the static bench's 30 mismatch samples at tt, the five faults and the
+datasheet) took 22 minutes 34 s on eight cores and 146 CPU-minutes, with only short test runs
+beside it.
 
 Halved step
 -----------

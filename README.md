@@ -112,8 +112,9 @@ the master latches hold at the operating point and would leave every unit with b
 within tens of nanoseconds of the first clocked codes.
 
 Outside CI, each block's shortest bench ran at the other crossings of the supply and temperature
-ranges ([doc/notes/crossings.rst](doc/notes/crossings.rst), recorded for the single-latch cells and
-not yet repeated for the master latches). Long spectra and the mismatch yield over 1000 samples run
+ranges ([doc/notes/crossings.rst](doc/notes/crossings.rst)). For the master latches the latch and
+timing benches ran again there, and the 1 GS/s setup limit is missed at ff, 1.32 V and -20 C; the
+static bench, the ramp and the tone were not run again at the crossings. Long spectra and the mismatch yield over 1000 samples run
 on the model ([doc/longspec.rst](doc/longspec.rst)).
 
 ## Model

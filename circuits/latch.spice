@@ -30,7 +30,7 @@ cwqb QB VSS 2f
 .subckt piadac_master D CK CKB M MB VDDD VSS
 
 * local complement of the data
-* it feeds one transmission gate and sets the setup time, so it is twice that gate's load
+* its delay adds to the setup time of the MB side, so it matches the gate and data gates it drives
 xdbn db D VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xdbp db D VDDD VDDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 

@@ -69,7 +69,9 @@ with the load; the ramp at tt is the longest run of spectrum length, against the
 The whole ``.ci/run`` on a clean clone of commit 9d06dac with an empty HOME (tests, the layout,
 both configurations with the static bench's 30 mismatch samples at tt, the five faults and the
 datasheet) took 22 minutes 34 s on eight cores and 146 CPU-minutes, with only short test runs
-beside it.
+beside it. ``signoff run signoff/piadac.toml --release`` in the work tree at commit cc9bdb1 took
+21 minutes 42 s and 143 CPU-minutes; it exited 0 with SIGNOFF OPEN, its only open item being
+decoder_spread, recorded as out of reach.
 
 Halved step
 -----------

@@ -36,6 +36,7 @@ xtgn b1 VDDD s4 VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.
 xtgp b1 VSS s4 VDDD sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * pre-drivers
+* they drive 44 and 49 um of tree-driver gate with edges well inside a half period at 2 GS/s
 xa2n a2 a1 VSS VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xa2p a2 a1 VDDD VDDD sg13_lv_pmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
 xb2n b2 b1 VSS VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u

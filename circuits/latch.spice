@@ -3,9 +3,10 @@
 * clocked inverters, one for each side, transparent while CK is high
 * D and DB only reach gates and settle while the latch holds, so a cell turning on and one
 * turning off flip the same mirrored circuit from the same CK edge, whatever drives D and DB.
-* the clocked devices are twice the data devices, because CK and CKB carry every clocked gate of
-* the ten cells and the data gates load the master's transmission gates; the pmos stacks are
-* twice the nmos since the rising core output starts the falling switch gate, the slower edge
+* clocked devices 3 and 6 um, data devices 1.5 and 3 um: CK and CKB carry every clocked gate of
+* the ten cells and the data gates load the master's transmission gates, so both are as small as
+* the 300 ps latch delay allows (250 ps at ss_hot). the pmos stacks are twice the nmos since the
+* rising core output starts the falling switch gate, the slower edge
 xnqb QB CK nqb VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xnqbd nqb D VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpqb QB CKB pqb VDDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u

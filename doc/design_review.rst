@@ -3,13 +3,13 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan. They worked concrete cases through it and reported only faults that they
-could show. The first circuits were then reviewed again from whole-circuit runs, and a second reading
-of the plan added two cases of its own (S1 and S2). The macro built to that plan was reviewed whole
-(R19 to R28), and so was the plan's second revision with a master latch in every cell (R29 to R35).
-The project's own finding on the output pole is S3. Each finding is kept below with its failing case,
-its severity, the fix, and the test or run that covers it. Status is *done* where the fix is in the
-design and its test or run exists, and *open* where part of it is still to come; every open item is
-also listed in ``signoff/pending``.
+could show. The first circuits were then reviewed again from whole-circuit runs, and a second
+reading of the plan added two cases of its own (S1 and S2). The macro built to that plan was
+reviewed whole (R19 to R28), and so was the plan's second revision with a master latch in every cell
+(R29 to R35). The project's own findings are S3, on the output pole, and S4, on power-up. Each
+finding is kept below with its failing case, its severity, the fix, and the test or run that covers
+it. Status is *done* where the fix is in the design and its test or run exists, and *open* where
+part of it is still to come; every open item is also listed in ``signoff/pending``.
 
 Plan
 ----
@@ -304,6 +304,13 @@ Built macro
      - The datasheet generator.
      - open: the D and CLK pin capacitance and the setup and hold limits are in; the rest comes with
        a later revision (``signoff/pending``)
+   * - S4
+     - The documents said the bias settles within tens of nanoseconds of power-up; from zero supplies
+       IREF alone charges VBN, and VBN and VBC overshoot.
+     - minor
+     - The claim limited to a bias at its operating point.
+     - none: documents only
+     - done
 
 Second revision
 ---------------

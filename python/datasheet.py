@@ -434,8 +434,8 @@ clocked devices turn off.
 
 {timing}
 
-A macro that powers up starts its latches in an undefined state, so its bias settles within tens of
-nanoseconds of the first clocked codes.
+After power-up the output is not valid within tens of nanoseconds, because IREF alone charges the
+bias decoupling and the unit gates on VBN, and VBN and VBC overshoot before they settle.
 
 Power
 -----

@@ -108,8 +108,9 @@ and the output time constant is above the plan's 60 ps
 
 Every whole-circuit bench starts the cells at code 0 by an initial condition, because with CLK low
 the master latches hold at the operating point and would leave every unit with both switches off
-([doc/notes/start_state.rst](doc/notes/start_state.rst)). A macro that powers up settles its bias
-within tens of nanoseconds of the first clocked codes.
+([doc/notes/start_state.rst](doc/notes/start_state.rst)). After power-up the output is not valid
+within tens of nanoseconds, because IREF alone charges the bias decoupling and the unit gates on
+VBN, and VBN and VBC overshoot before they settle.
 
 Outside CI, each block's shortest bench ran at the other crossings of the supply and temperature
 ranges ([doc/notes/crossings.rst](doc/notes/crossings.rst)). For the master latches the latch and

@@ -49,7 +49,7 @@ array_fullscale, are the project's own.
 
 <!-- results: written by python/datasheet.py -->
 
-From `signoff run signoff/piadac.toml` (verdict OPEN, 2026-12-23 08:16 UTC) and `signoff run signoff/array.toml` (verdict PASS, 2026-12-23 07:54 UTC), on the sources of commit 9d06dac.
+From `signoff run signoff/piadac.toml` (verdict OPEN, 2026-12-24 00:38 UTC) and `signoff run signoff/array.toml` (verdict PASS, 2026-12-24 00:13 UTC), on the sources of commit e2f4b8f.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Worst margin | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|

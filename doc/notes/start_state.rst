@@ -23,11 +23,10 @@ Fix
 ---
 
 The bench harness gives every cell's master and de-glitch latch an initial condition at code 0,
-which ngspice holds during the operating point and releases at the start of the transient, so
-every unit starts with one switch on. VBN and VBC are then at their static values from the first
-nanosecond (0.43 and 0.68 V at tt), and the tone reads its full scale from the start. A macro
-whose bias is already at its operating point and whose latches start half-way needs tens of
-nanoseconds for its bias to settle after the first clocked codes. A power-up from zero supplies
-takes longer: IREF alone charges the bias decoupling and the unit gates on VBN, and while VBC is
-low the reference cascodes are off, so VBN and VBC overshoot before they settle. The project's
-benches all start from the operating point, so no power-up time is given.
+which ngspice holds during the operating point and releases at the start of the transient, so every
+unit starts with one switch on. VBN and VBC are then at their static values from the first
+nanosecond (0.43 and 0.68 V at tt), and the tone reads its full scale from the start. The tens of
+nanoseconds of recovery in the cause hold for a bias that starts at its operating point. A power-up
+from zero supplies takes longer: IREF alone charges the bias decoupling and the unit gates on VBN,
+and while VBC is low the reference cascodes are off, so VBN and VBC overshoot before they settle.
+The project's benches all start from the operating point, so no power-up time is given.
